@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Loop bench"""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from trotank import ngspice, rfpath, whole  # noqa: E402
+
+CYCLES = 12
+OFFSET = 4
+
+
+def main():
+    def report(line):
+        print(line, flush=True)
+
+    setup = rfpath.Setup.from_environment(dbm=-10, load_ohm=100e3)
+    report(f"loop bench at lscale {setup.lscale}")
+    best, _ = rfpath.steady_best(setup, probe_volts=0.9, low=0.3, high=1.6, report=report)
+    report(f"best code {best}")
+    print(f"best_code = {best}")
+
+    for start in (best - OFFSET, best + OFFSET):
+        if not 0 <= start <= 31:
+            raise rfpath.SearchError(f"start code {start} is outside the bank")
+
+        # Precharge to the start code's own steady state
+        lower, _ = setup.steady_state(start, 0.02, 1.6, report=report)
+        report(f"whole circuit from code {start}, store at {lower:.4f} V")
+        text = whole.deck(setup.header, setup.netlist, setup.vdd, setup.lscale, start, lower, CYCLES)
+        figures = ngspice.run(text, setup.folder, f"loop_from_{start:02d}",
+                              ["loaded_code", "final_code", "final_vout_v"], timeout=3600)
+        loaded = round(figures["loaded_code"])
+        final = round(figures["final_code"])
+        if loaded != start:
+            raise rfpath.SearchError(f"the logic loaded code {loaded}, not {start}")
+        report(f"  from {start}: code {final} after {CYCLES} cycles, store {figures['final_vout_v']:.4f} V")
+        print(f"code_error = {abs(final - best)}")
+
+
+if __name__ == "__main__":
+    main()

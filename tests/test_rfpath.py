@@ -1,0 +1,73 @@
+"""RF path measurement tests"""
+import pytest
+
+from trotank import rfpath
+
+
+def quiet(_line):
+    pass
+
+
+class Parabola:
+    """Stand-in for the RF path: rectifier current peaks at one code."""
+
+    def __init__(self, peak):
+        self.peak = peak
+        self.runs = 0
+
+    def output_current(self, code, _volts):
+        self.runs += 1
+        return 1e-5 - 1e-7 * (code - self.peak) ** 2
+
+
+def test_source_amplitude():
+    assert rfpath.source_amplitude(-10) == pytest.approx(0.2, rel=1e-9)
+    assert rfpath.source_amplitude(-20) == pytest.approx(0.0632456, rel=1e-5)
+
+
+def test_efficiency_of_one_volt():
+    setup = rfpath.Setup("h", "n", "/tmp", 1.8, -10, 100e3)
+    assert setup.efficiency_pct(1.0) == pytest.approx(10.0)
+    assert setup.efficiency_pct(0.5) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("peak", [5, 13, 14, 26])
+def test_search_finds_peak(peak):
+    best, _ = rfpath.best_code(Parabola(peak), 0.9, report=quiet)
+    assert best == peak
+
+
+@pytest.mark.parametrize("peak", [0, 31, 40])
+def test_search_never_clamps(peak):
+    with pytest.raises(rfpath.SearchError):
+        rfpath.best_code(Parabola(peak), 0.9, report=quiet)
+
+
+def test_pick_best_both_orders():
+    assert rfpath.pick_best({3: 1.0, 5: 2.0}) == 5
+    assert rfpath.pick_best({3: 2.0, 5: 1.0}) == 3
+
+
+def test_pick_best_empty_fails():
+    with pytest.raises(rfpath.SearchError):
+        rfpath.pick_best({})
+
+
+def test_code_outside_bank_fails(tmp_path):
+    setup = rfpath.Setup("h", "n", tmp_path, 1.8, -10, 100e3)
+    with pytest.raises(rfpath.SearchError):
+        setup.net_current(32, 1.0)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(rfpath.SearchError):
+        rfpath.Setup.from_environment(-10, 100e3)
+
+
+def test_deck_precharges_every_stage():
+    setup = rfpath.Setup("h", "n", "/tmp", 1.8, -10, 100e3)
+    deck = setup.deck(21, 0.8)
+    assert "vbit0 b0 0 1.8" in deck and "vbit1 b1 0 0" in deck and "vbit4 b4 0 1.8" in deck
+    assert "v(xrectifier.stage2)=0.40000" in deck
+    assert "v(xrectifier.pump4)=0.70000" in deck

@@ -1,0 +1,1 @@
+"""trotank measurement code: ngspice runs, steady-state solver and code search."""

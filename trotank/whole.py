@@ -1,0 +1,77 @@
+"""Whole harvester with the tuner logic, started from a loaded code."""
+from pathlib import Path
+
+from .rfpath import FREQUENCY, SOURCE_OHM, source_amplitude
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD_NS = 500
+FIRST_EDGE_NS = 250
+
+
+def deck(header, netlist, vdd, lscale, start_code, precharge, cycles, dbm=-10, load_ohm=100e3):
+    """Deck that loads start_code on the first clock edge and runs the loop for `cycles` edges.
+
+    precharge is the store voltage of the start code's steady state; every
+    rectifier node is set to its share of it.
+    """
+    bits = "\n".join(f"vcode{k} code_in{k} 0 {vdd if (start_code >> k) & 1 else 0}" for k in range(5))
+    ic = " ".join([f"v(vstore)={precharge:.5f}"]
+                  + [f"v(xtop.xrectifier.stage{k})={precharge * k / 4:.5f}" for k in range(1, 4)]
+                  + [f"v(xtop.xrectifier.pump{k})={precharge * (2 * k - 1) / 8:.5f}" for k in range(1, 5)])
+    load_end = FIRST_EDGE_NS + PERIOD_NS // 2
+    stop = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2 + 50
+    sample = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2
+    return f"""* Loop from code {start_code}, lscale {lscale}
+.include {header}
+.include {netlist}
+.include {ROOT / 'spice' / 'harvester.spice'}
+.include {ROOT / 'spice' / 'coil.spice'}
+.include {ROOT / 'spice' / 'wire_loads.spice'}
+
+* Antenna
+vantenna antenna 0 dc 0 sin(0 {source_amplitude(dbm):.6f} {FREQUENCY:.6g})
+rantenna antenna rfin {SOURCE_OHM}
+xcoil rfin rfrec coil lscale={lscale}
+
+* Harvester, store and load
+xtop rfin rfrec vstore vref vdd 0 b0 b1 b2 b3 b4 track_a track_b latch dec done ready harvester
+cstore vstore 0 2p
+rload vstore 0 {load_ohm:.6g}
+
+* Supply, reference, clock, reset
+vsupply vdd 0 {vdd}
+vreference reference 0 0.8
+rreference reference vref 10k
+vclock clock 0 pulse(0 {vdd} {FIRST_EDGE_NS}n 1n 1n {PERIOD_NS // 2 - 1}n {PERIOD_NS}n)
+vreset reset 0 pwl(0 {vdd} 5n {vdd} 6n 0 100n 0 101n {vdd})
+
+* Load the start code on the first edge, then run
+vload load 0 pwl(0 {vdd} {load_end}n {vdd} {load_end + 1}n 0)
+{bits}
+
+* Tuner logic
+* d_cosim maps the first node of each list to the top bit of its vector.
+aread [clock reset dec done load 0 code_in0 code_in1 code_in2 code_in3 code_in4]
++ [clock_d reset_d dec_d done_d load_d low_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d] to_logic
+atuner [code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d low_d load_d done_d dec_d reset_d clock_d]
++ [latch_d track_b_d track_a_d b4_d b3_d b2_d b1_d b0_d] tuner
+adrive [latch_d track_b_d track_a_d b4_d b3_d b2_d b1_d b0_d] [latch track_b track_a b4 b3 b2 b1 b0] from_logic
+.model tuner d_cosim simulation="{ROOT / 'build' / 'cosim' / 'tuner_cosim.so'}"
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.ic {ic}
+
+.control
+set num_threads=1
+save v(vstore) v(b0) v(b1) v(b2) v(b3) v(b4)
+tran 20p {stop}n 0 20p
+let code = (v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4)) / {vdd}
+meas tran first find code at={FIRST_EDGE_NS + 200}n
+meas tran final find code at={sample}n
+meas tran vout avg v(vstore) from={sample - PERIOD_NS}n to={sample}n
+echo "loaded_code = $&first"
+echo "final_code = $&final"
+echo "final_vout_v = $&vout"
+.endc
+.end
+"""

@@ -1,0 +1,88 @@
+# trotank
+
+trotank is a 900 MHz RF energy-harvesting front end on SKY130 for battery-less sensor chips. A 50 ohm antenna drives
+a pi-match whose rectifier-side arm is a 5-bit MIM capacitor bank, and a four-stage Villard rectifier of
+diode-connected nfet_01v8_lvt devices charges the store. A slope-seeking loop keeps the match at resonance: each 2 MHz
+clock it steps the bank code one place, an RC differentiator with a sample-and-hold pair turns the store's response
+into a voltage, a StrongARM comparator says whether the store rose, and the tuner logic reverses on a fall. A
+hysteretic monitor raises READY once the store has passed 0.80 V.
+
+```
+ antenna                coil 80 nH, Q = 20          RFREC
+ 50 ohm --RFIN--+------ooooo------------------+-----------> rectifier (4 x Villard) --VSTORE--+--> store 2 pF, load
+                |       (off the core)       |                 shunt limiter                |
+               === C1 50 fF                 === bank, 5 bits x 11 fF units                  +--> monitor --> READY
+                |                            |   code[4:0]                                  |      (VREF)
+               gnd                    tuner logic <-- dec, done -- StrongARM <-- A, B -- differentiator + hold pair
+                                      (SystemVerilog)     latch, track_a, track_b -----------------^
+```
+
+## Using it
+
+You need the kit under `PDK_ROOT` (sky130A), ngspice 45, xschem, Verilator, GNU Make, Python 3 with pytest
+(requirements.txt), and `signoff`, the project's sign-off tool. Only the last line `SIGNOFF PASS` of `signoff run` is a
+sign-off. A run that ends in `SIGNOFF OPEN` has failures that all stand in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make harvest` | Netlists the leaves, builds the tuner for d_cosim and runs the whole harvester from reset at typical |
+| `make test` | The same build, the pytest tests of the measurement code, then `signoff run` whole on every configuration in signoff/ |
+
+`make` alone only builds: the xschem leaves go to build/xschem/ and the tuner library to build/cosim/.
+
+## Design
+
+| Cell | Source | Contents |
+|---|---|---|
+| rectifier | xschem/rectifier.sch | Four Villard stages of 28 um nfet_01v8_lvt diodes with their bodies on the anodes, 0.5 pF MIM coupling capacitors with the top plate on RF, 0.8 pF stage stores, and a shunt limiter on VSTORE |
+| tuning_bank | xschem/tuning_bank.sch | C1 (50 fF) at RFIN, and five binary bits of an 11 fF MIM unit at RFREC, each switched to ground by a 3.3 um-per-unit nfet_01v8 with its own input inverter and driver. Off drains are biased near VDD/2 |
+| differentiator | xschem/differentiator.sch | 1.4 pF from VSTORE to D, 7.3 Mohm of res_xhigh_po from D to VREF, D reset to VREF while A tracks, 200 fF hold capacitors behind equal transmission gates with half-size dummies |
+| strongarm | xschem/strongarm.sch | StrongARM with an NMOS input pair, NAND SR latch, done gate and output inverters, and an inverter delay before evaluation |
+| monitor | xschem/monitor.sch | Weak-inversion hysteretic comparator on VSTORE against VREF, beta-multiplier reference with start-up and bias-good |
+| harvester | spice/harvester.spice | The analog top: the five leaves and their estimated wire loads (spice/wire_loads.spice) |
+| coil | spice/coil.spice | 80 nH times lscale with the series resistance of Q = 20 at 900 MHz, off the core |
+| tuner | rtl/tuner.sv, rtl/tuner_cosim.sv | Search logic and phases; the wrapper has one input and one output vector for d_cosim |
+
+### Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin | input | Antenna, 50 ohm, 0 dBm at most |
+| rfrec | inout | Rectifier input; the coil joins rfin to rfrec off the core |
+| vstore | output | Rectified output to the store and the load |
+| vdd, vss | supply | Loop supply, 1.62 to 1.98 V, and ground |
+| vref | input | 0.80 V reference for the monitor and the differentiator, through 10 kohm |
+| clk | input | 2 MHz loop clock, 50% duty |
+| rst_n | input | Asynchronous reset: code 16, direction up |
+| mode[1:0] | input | 00 run, 01 load code_in, 10 freeze, 11 step the code by one each clock |
+| code_in[4:0] | input | Start code for load |
+| ready | output | High once VSTORE has risen through 0.80 V |
+
+### Loop cycle
+
+| Event | Action |
+|---|---|
+| clk rises | track_a falls and A holds. The tuner takes dec, steps the code (a fall reverses it, and so does a bank end) and raises track_b |
+| clk falls | track_b falls and B holds. latch rises, and the comparator starts after its own inverter delay |
+| done rises | latch falls, the SR latch keeps dec, and track_a rises after the differentiator's own 40 to 70 ns delay, holding D at VREF |
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet. The run that made
+each one is named. "Pending" rows are listed, with their reasons, in signoff/pending.
+
+RESULTS_TABLE
+
+## Bench times
+
+Each bench was timed once at tt on one core.
+
+TIMES_TABLE
+
+## Documents
+
+doc/design_review.rst keeps the review's failing cases and what covers them, and doc/design_notes.md the design
+failures met on the way. The design draws on two references: N. Shahshahan, "Resonant Circuit Topology for Radio
+Frequency Energy Harvesting" (sections 1.1, 2.3 and 3.3 on the Villard doubler, diode charge balance and the pi-match),
+and M. Stoopman, W. A. Serdijn and K. Philips, "A Robust and Large Range Optimally Mismatched RF Energy Harvester with
+Resonance Control Loop" (section IV.B on the slope-seeking loop and the capacitor-bank switches).
