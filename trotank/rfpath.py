@@ -167,3 +167,19 @@ def steady_best(setup, probe_volts, low, high, report=print):
     if chosen in (0, 31):
         raise SearchError(f"best code {chosen} is on a bank end")
     return chosen, results
+
+
+def report_best(setup, probe_volts, low, high):
+    """Run the steady-state search and print its figures; returns the store level at the best code."""
+    def report(line):
+        print(line, flush=True)
+
+    report(f"search at {setup.dbm} dBm into {setup.load_ohm:.3g} ohm, lscale {setup.lscale}")
+    best, results = steady_best(setup, probe_volts, low, high, report=report)
+    lower, upper, amplitude = results[best]
+    print(f"{setup.runs} runs")
+    print(f"best_code = {best}")
+    print(f"rfrec_v = {amplitude:.4f}")
+    print(f"drift_mv = {1e3 * (upper - lower):.3f}")
+    print(f"vout_v = {lower:.5f}")
+    return lower

@@ -421,7 +421,7 @@ C {devices/lab_pin.sym} 420 600 0 0 {name=l101 lab=inn}
 C {devices/lab_pin.sym} 460 630 0 1 {name=l102 lab=tail}
 C {devices/lab_pin.sym} 460 600 0 1 {name=l103 lab=vss}
 T {matched to MINP} 420 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 600 0 0 {name=CDRAINP model=cap_mim_m3_1 W=1 L=1.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 600 0 0 {name=CDRAINP model=cap_mim_m3_1 W=1 L=1.7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 570 0 1 {name=l104 lab=drain_p}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l105 lab=vss}
 T {longer than CDRAINN: 3 mV offset toward fell} 640 645 0 0 0.2 0.2 {}

@@ -27,6 +27,31 @@ A sweep of the RF path with an ideal shunt capacitor (-10 dBm, 100 kohm, 20 um d
 sets the RF amplitude there. The coil is 100 nH, which leaves a resonant node of 0.31 pF, of which the rectifier and
 wiring take about 0.18 pF.
 
+## Sensitivity against bank range
+
+The -20 dBm row and the coil range pull the coil in opposite directions. Each attempt was run with the sensitivity
+bench at tt (steady state into 10 Mohm):
+
+| Attempt | Coil | Diodes | vout_v | rfrec_v | Bank |
+|---|---|---|---|---|---|
+| 1 | 70 nH | 20 um | 0.14 V | 0.33 V | centred |
+| 2 | 100 nH | 20 um | 0.498 V | 0.43 V | best code 13 at lscale 1.0, none left at 1.2 |
+| 3 | 100 nH | 28 um | 0.553 V | 0.43 V | best code 7 at lscale 1.0, none left at 1.2 |
+| chosen | 80 nH | 28 um | 0.307 V | 0.37 V | best codes 5, 12 and 22 at lscale 1.2, 1.0 and 0.8 |
+
+The rectifier and its wiring load RFREC with about 0.26 pF that no code can remove, while the bank's own off state
+adds 31 units over its on/off ratio of 5. With 100 nH the node holds only 0.26 pF at lscale 1.2, less than that fixed
+part, so the loop rows could not run there. The coil stays at 80 nH, and the sensitivity row stays open until the
+rectifier's input capacitance comes down or the bank's on/off ratio goes up.
+
+## Inner nodes hold their precharge at -20 dBm
+
+The steady-state solver holds the store and precharges the rectifier's inner nodes to their shares of it. A test that
+adds 0.3 V to every inner precharge moved the -20 dBm solution at code 13 from 0.31 V to 1.05 V, because at 50 nA the
+inner nodes settle in microseconds and their drift swamps the store current in a 60 ns window. With the proportional
+precharge the same code gave 0.3086 V and 0.3079 V from different brackets. The fix, holding every inner node and
+solving for all of them, is not built yet, and the test is kept as a listed miss.
+
 ## Bank on/off ratio was 2.5, set by the bias device
 
 The first bank unit (14.4 fF, 4 um switch) reached an on-state Q of 72 but an on/off ratio of only 2.5. The off
@@ -49,3 +74,67 @@ benches drive reset high, pull it low at 6 ns and release it at 101 ns.
 
 `ngspice vlnggen` names its library after the first file ending in .v, and a SystemVerilog wrapper ending in .sv gave
 a hidden file called ".so". The Makefile copies the wrapper to build/cosim/tuner_cosim.v first.
+
+## Monitor READY toggled at the rising trip
+
+The hysteresis switch first sat in the source of the hysteresis device and kicked the mirror node as it closed, so
+READY toggled several times on one crossing. The switch now sits on the diode side of the mirror.
+
+## Monitor latched READY high at 0.72 V during a slow supply ramp
+
+With a 1 ms ramp at ss_cold and ff_hot, the first stage collapsed to its tail between 0.8 and 1.0 V of VDD, the
+second stage read "above", bias-good was already up, and READY latched high at 0.72 V (R5). The polarity is now
+inverted so that "above" needs PMOS drive, and the second stage's load follows the mirror current, so a starved first
+stage reads "below".
+
+## Monitor start-up node half on at ff_hot
+
+A minimum-length leakage pull-up on the start-up node leaked about 17 nA at ff_hot, left the start-up device half on
+and shifted the bias. The pull-up is now 0.42/1.
+
+## Differentiator delay node overshot to 2.4 V
+
+The starved inverter that delays track_a's rising edge first had its starving device between the input NMOS and
+ground with its gate on VREF. Its channel charge kicked VREF and dumped onto a 3 fF node that overshot to 2.4 V. The
+input NMOS now sits above the starving device, and a 4.5 fF MIM capacitor loads the delay node.
+
+## Differentiator operating point failed at ss
+
+An nfet_01v8 of L = 20 um failed to converge at ss with Vds = 0, on a model bin edge. The device is now L = 15 um.
+
+## Differentiator reset incomplete at ss
+
+A pfet_01v8 at 0.8 V is 2 Mohm at ss, so D was not fully reset and B lagged by 0.9 mV. Every switch is now an LVT
+device.
+
+## Differentiator gain 0.75 with 1 pF
+
+With C_d at 1 pF, the 230 fF hold load, about 40 fF of wiring and the R_d decay left a gain of 0.75 to 0.78. C_d is
+now 1.4 pF and R_d 7.3 Mohm, so the time constant is above 9 us at every corner and a 10 mV step holds as 8.3 mV.
+
+## StrongARM offset went the wrong way with a wider input device
+
+Widening the inn device moved the offset away from "fell" (33 um gave -0.15 mV, 35 um gave -1.28 mV): the wider
+device's channel charge and junction start its side higher. The inputs are now equal and the designed offset comes
+from a MIM imbalance on the drains.
+
+## StrongARM hysteresis above 1 mV
+
+The SR latch's NAND inputs loaded each StrongARM output differently depending on the previous decision. Each output
+now drives exactly one inverter.
+
+## StrongARM tail drifted in reset
+
+An NMOS follower let the tail creep from 1.08 to 1.16 V during reset, which through the gate overlap puts about
+1.4 mV between the A and B holds (R10). A PMOS now holds the tail at VDD in reset.
+
+## StrongARM offset sample under 1 mV
+
+With a 1.6 um drain capacitor the designed offset was 3.04 mV with a sigma of 0.78 mV, and one of 30 samples gave
+0.96 mV. The capacitor is now 1.7 um long, and 30 samples at tt gave 1.71 to 4.71 mV.
+
+## StrongARM power over its budget
+
+Alone at 2 MHz with a decision every cycle the StrongARM draws 1.23 uW at tt against its 0.6 uW budget: the tail
+holder, the reset devices and the logic and delay take about 0.3 to 0.4 uW each, and the input pair needs about
+60 um2 for the 2 mV random offset. In the loop the three blocks together draw 1.72 uW, inside the 2 uW row.
