@@ -71,13 +71,46 @@ sign-off. A run that ends in `SIGNOFF OPEN` has failures that all stand in signo
 Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet. The run that made
 each one is named. "Pending" rows are listed, with their reasons, in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Figure at tt | Source | Run |
+|---|---|---|---|---|
+| harvest_typical | at least 10% | 12.46% | schematic | `signoff sim signoff/trotank.toml harvest --corner tt` |
+| harvest | at least 10%, every corner | 12.46% at tt | schematic | same; ss_cold and ff_hot in `make test` |
+| efficiency | at least 10%, every corner | 12.53% (code 12); 10.52% at ss_cold, 15.58% at ff_hot | schematic | `signoff sim signoff/trotank.toml efficiency --corner tt` (and each corner) |
+| sensitivity | at least 0.5 V at tt | 0.307 V (pending) | schematic | `signoff sim signoff/trotank.toml sensitivity --corner tt` |
+| sensitivity_stretch | at least 1.0 V, stretch | 0.307 V | schematic | same |
+| loop_lock | at most 1 code, every corner, lscale 0.8 and 1.2 | 0 codes from 18 and 26 (best 22, lscale 0.8), 0 codes from 1 and 9 (best 5, lscale 1.2) | schematic | `signoff sim signoff/trotank.toml loop --corner tt` |
+| loop_model | at most 2 codes | not built (pending) | model | |
+| loop_power | at most 2.0 uW at tt | 1.72 uW | schematic | `signoff sim signoff/trotank.toml power --corner tt` |
+| monitor_trip | 0.74 to 0.86 V, corners and 30 samples | 0.790 to 0.809 V over 30 samples at tt | schematic | `signoff sim signoff/trotank.toml monitor --corner tt --samples 30` |
+| monitor_hysteresis | 0.08 to 0.16 V, corners and 30 samples | 0.118 to 0.125 V over 30 samples at tt | schematic | same |
+| monitor_startup | at least 20 nA | 49.4 nA | schematic | `signoff sim signoff/trotank.toml startup --corner tt` |
+| model_agreement | at most 10% | not built (pending) | model against extracted layout | |
+| logic_bench, logic_reset | 0 | not built (pending) | RTL | |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built (pending) | flow | |
+
+The project's own rows sit beside these in signoff/trotank.toml. At tt on the schematic the best code of the
+steady-state search is 5, 12 and 22 at lscale 1.2, 1.0 and 0.8 (bank_range, within 4 to 27), the StrongARM's offset
+toward "fell" is 3.59 mV and 1.71 to 4.71 mV over 30 samples (within 1 to 5 mV), the held B - A is -0.002 mV for a
+flat store and 8.33 mV for a 10 mV step, and READY stays low with the store at 0.72 V and rises at 0.90 V after both
+supply ramps. The 0 dBm stress row is not built yet.
 
 ## Bench times
 
 Each bench was timed once at tt on one core.
 
-TIMES_TABLE
+| Bench | Time at tt |
+|---|---|
+| harvest | 12.5 minutes (12 us of the whole circuit) |
+| loop | 22 minutes for each lscale, run side by side (search, two steady states, two 6.5 us runs of the whole circuit) |
+| sensitivity | 7 minutes |
+| efficiency | 2 minutes |
+| strongarm | 1 minute a sample |
+| monitor | 55 seconds a sample |
+| differentiator | 28 seconds |
+| power | 9 seconds |
+| startup | 5 seconds |
+
+The loop bench is over the 15 minutes that the plan allows a bench at one corner (R9).
 
 ## Documents
 
