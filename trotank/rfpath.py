@@ -14,14 +14,13 @@ class SearchError(RuntimeError):
     pass
 
 
-def source_amplitude(dbm):
-    """Open-circuit amplitude of a 50 ohm source that makes dbm available."""
-    watts = 1e-3 * 10 ** (dbm / 10)
-    return math.sqrt(8 * SOURCE_OHM * watts)
-
-
 def available_watts(dbm):
     return 1e-3 * 10 ** (dbm / 10)
+
+
+def source_amplitude(dbm):
+    """Open-circuit amplitude of a 50 ohm source that makes dbm available."""
+    return math.sqrt(8 * SOURCE_OHM * available_watts(dbm))
 
 
 class Setup:

@@ -71,28 +71,36 @@ sign-off. A run that ends in `SIGNOFF OPEN` has failures that all stand in signo
 Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet. The run that made
 each one is named. "Pending" rows are listed, with their reasons, in signoff/pending.
 
-| Row | Limit | Figure at tt | Source | Run |
+| Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| harvest_typical | at least 10% | 12.46% | schematic | `signoff sim signoff/trotank.toml harvest --corner tt` |
-| harvest | at least 10%, every corner | 12.46% at tt | schematic | same; ss_cold and ff_hot in `make test` |
-| efficiency | at least 10%, every corner | 12.53% (code 12); 10.52% at ss_cold, 15.58% at ff_hot | schematic | `signoff sim signoff/trotank.toml efficiency --corner tt` (and each corner) |
-| sensitivity | at least 0.5 V at tt | 0.307 V (pending) | schematic | `signoff sim signoff/trotank.toml sensitivity --corner tt` |
+| harvest_typical | at least 10% | 12.46% at tt | schematic | `make test` (`signoff run signoff/trotank.toml`), harvest bench |
+| harvest | at least 10%, every corner | 12.46% at tt, 10.50% at ss_cold, 15.54% at ff_hot | schematic | same |
+| efficiency | at least 10%, every corner | 12.53% at tt (code 12), 10.52% at ss_cold (code 8), 15.58% at ff_hot (code 17) | schematic | same, efficiency bench |
+| sensitivity | at least 0.5 V at tt | 0.307 V at tt (pending) | schematic | same, sensitivity bench |
 | sensitivity_stretch | at least 1.0 V, stretch | 0.307 V | schematic | same |
-| loop_lock | at most 1 code, every corner, lscale 0.8 and 1.2 | 0 codes from 18 and 26 (best 22, lscale 0.8), 0 codes from 1 and 9 (best 5, lscale 1.2) | schematic | `signoff sim signoff/trotank.toml loop --corner tt` |
+| loop_lock | at most 1 code, every corner, lscale 0.8 and 1.2 | 0 codes from every start that ran; no start code at ss_cold 1.2 and for best + 4 at ff_hot 0.8 (pending) | schematic | same, loop bench |
 | loop_model | at most 2 codes | not built (pending) | model | |
-| loop_power | at most 2.0 uW at tt | 1.72 uW | schematic | `signoff sim signoff/trotank.toml power --corner tt` |
-| monitor_trip | 0.74 to 0.86 V, corners and 30 samples | 0.790 to 0.809 V over 30 samples at tt | schematic | `signoff sim signoff/trotank.toml monitor --corner tt --samples 30` |
-| monitor_hysteresis | 0.08 to 0.16 V, corners and 30 samples | 0.118 to 0.125 V over 30 samples at tt | schematic | same |
-| monitor_startup | at least 20 nA | 49.4 nA | schematic | `signoff sim signoff/trotank.toml startup --corner tt` |
+| loop_power | at most 2.0 uW at tt | 1.72 uW | schematic | same, power bench |
+| monitor_trip | 0.74 to 0.86 V, corners and 30 samples | 0.790 to 0.809 V | schematic | same, monitor bench |
+| monitor_hysteresis | 0.08 to 0.16 V, corners and 30 samples | 0.109 to 0.140 V | schematic | same |
+| monitor_startup | at least 20 nA | 41.3 nA at ss_cold, 62.8 nA at ff_hot | schematic | same, startup bench |
 | model_agreement | at most 10% | not built (pending) | model against extracted layout | |
 | logic_bench, logic_reset | 0 | not built (pending) | RTL | |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built (pending) | flow | |
 
-The project's own rows sit beside these in signoff/trotank.toml. At tt on the schematic the best code of the
-steady-state search is 5, 12 and 22 at lscale 1.2, 1.0 and 0.8 (bank_range, within 4 to 27), the StrongARM's offset
-toward "fell" is 3.59 mV and 1.71 to 4.71 mV over 30 samples (within 1 to 5 mV), the held B - A is -0.002 mV for a
-flat store and 8.33 mV for a 10 mV step, and READY stays low with the store at 0.72 V and rises at 0.90 V after both
-supply ramps. The 0 dBm stress row is not built yet.
+The project's own rows sit beside these in signoff/trotank.toml, from the same run on the schematic.
+
+| Row | Limit | Figure |
+|---|---|---|
+| bank_range | best code 4 to 27, lscale 0.8 and 1.2 | 22 and 5 at tt, 16 and 3 at ss_cold, 29 and 9 at ff_hot (pending) |
+| bank_range_nominal | best code 4 to 27 | 12 at tt, 8 at ss_cold, 17 at ff_hot |
+| steady_state_drift | at most 10 mV | 0.24 to 0.52 mV |
+| strongarm_offset | 1 to 5 mV over 30 samples at tt | 1.71 to 4.71 mV |
+| strongarm_offset_corners | 1 to 5 mV | 2.84 to 3.59 mV |
+| hold_flat | -1 to 1 mV | -0.11 to 0.04 mV |
+| hold_gain | at least 8 mV for a 10 mV step | 8.16 to 8.43 mV |
+| ready_low_at_072, ready_high_at_090 | 1 | 1 at every corner, 10 us and 1 ms ramps |
+| stress_voltage | at most 1.95 V | not built (pending) |
 
 ## Bench times
 
@@ -110,7 +118,8 @@ Each bench was timed once at tt on one core.
 | power | 9 seconds |
 | startup | 5 seconds |
 
-The loop bench is over the 15 minutes that the plan allows a bench at one corner (R9).
+The loop bench is over the 15 minutes that the plan allows a bench at one corner (R9). The whole `make test`, with
+the three corners, the mismatch samples and the planted fault, took 27 minutes on eight cores.
 
 ## Documents
 
