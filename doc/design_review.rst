@@ -24,15 +24,16 @@ doc/design_notes.md). The cases below are judged against that design.
      - serious
      - The rectifier cell carries a shunt limiter fed from VSTORE alone: a three-device sense stack mirrored 380 times
        into a shunt. 0 dBm is the largest input.
-     - Open: the 0 dBm stress bench is not built (pending row stress_voltage). The limiter's leakage is inside every
-       sensitivity run.
+     - Open: the stress bench at 0 dBm with the load open gives 2.39 V on the store and across the limiter's shunt at
+       tt (rows limiter_clamp and stress_voltage, pending). The limiter's leakage is inside every sensitivity run.
    * - R2
      - An off bank switch whose drain sits at VDD peaks at 2 to 2.5 V.
      - serious
      - Off drains are biased near VDD/2 from a mid-rail divider through a minimum-size device, which adds about 0.5 fF
        so the on/off ratio stays near 5.
-     - Open: the bank stress bench is not built (pending row stress_voltage). The on/off ratio of 4.9 and the on-state Q of
-       71 come from an AC run of one unit, recorded in doc/design_notes.md.
+     - The stress bench reads every bank device with the loop supply at 1.8 V and at 0 V. It is open while the store
+       itself reaches 2.39 V (pending row stress_voltage). The on/off ratio of 4.9 and the on-state Q of 71 come from
+       an AC run of one unit, recorded in doc/design_notes.md.
    * - R3
      - The best code falls at a bank end once the MIM corner and the coil spread are counted.
      - serious

@@ -50,8 +50,11 @@ class Setup:
         return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
                    float(os.environ["SIGNOFF_VDD"]), dbm, load_ohm, lscale=lscale, **options)
 
-    def deck(self, code, vstore):
-        """Deck with the store held at vstore and every rectifier node precharged to its share."""
+    def deck(self, code, vstore, probes=()):
+        """Deck with the store held at vstore and every rectifier node precharged to its share.
+
+        probes are extra control lines, which need every node saved.
+        """
         bits = "\n".join(f"vbit{k} b{k} 0 {self.vdd if (code >> k) & 1 else 0}" for k in range(5))
         precharge = " ".join(
             [f"v(xrectifier.stage{k})={vstore * k / 4 + self.precharge_error:.5f}" for k in range(1, 4)]
@@ -83,12 +86,13 @@ rload vstore 0 {self.load_ohm:.6g}
 
 .control
 set num_threads=1
-save i(vhold) v(rfrec)
+{"" if probes else "save i(vhold) v(rfrec)"}
 tran 10p {stop}n {self.settle_ns}n 10p
 meas tran net avg i(vhold) from={self.settle_ns}n to={stop}n
 meas tran swing pp v(rfrec) from={self.settle_ns}n to={stop}n
 echo "net_a = $&net"
 echo "swing_v = $&swing"
+{chr(10).join(probes)}
 .endc
 .end
 """

@@ -100,7 +100,8 @@ The project's own rows sit beside these in signoff/trotank.toml, from the same r
 | hold_flat | -1 to 1 mV | -0.11 to 0.04 mV |
 | hold_gain | at least 8 mV for a 10 mV step | 8.16 to 8.43 mV |
 | ready_low_at_072, ready_high_at_090 | 1 | 1 at every corner, 10 us and 1 ms ramps |
-| stress_voltage | at most 1.95 V | not built (pending) |
+| limiter_clamp | at most 1.9 V on the store, 0 dBm, load open | 2.39 V at tt (pending) |
+| stress_voltage | at most 1.95 V across any 1.8 V device, same case | 2.39 V at tt, the limiter's shunt (pending) |
 
 ## Bench times
 
@@ -117,6 +118,7 @@ Each bench was timed once at tt on one core.
 | differentiator | 28 seconds |
 | power | 9 seconds |
 | startup | 5 seconds |
+| stress | 3 minutes |
 
 The loop bench is over the 15 minutes that the plan allows a bench at one corner (R9). The whole `make test`, with
 the three corners, the mismatch samples and the planted fault, took 27 minutes on eight cores.

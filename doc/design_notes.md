@@ -138,3 +138,11 @@ With a 1.6 um drain capacitor the designed offset was 3.04 mV with a sigma of 0.
 Alone at 2 MHz with a decision every cycle the StrongARM draws 1.23 uW at tt against its 0.6 uW budget: the tail
 holder, the reset devices and the logic and delay take about 0.3 to 0.4 uW each, and the input pair needs about
 60 um2 for the 2 mV random offset. In the loop the three blocks together draw 1.72 uW, inside the 2 uW row.
+
+## Limiter too soft at 0 dBm
+
+At 0 dBm with the load open the store settles at 2.39 V at tt, past the 1.9 V that the limiter must hold. The
+limiter senses VSTORE through three diode-connected nfet_01v8 in series and mirrors that current 380 times into its
+shunt, so the sense current grows by only about a decade for each 0.25 V on the store, while the rectifier delivers
+about 80 uA at 1.5 V. The leakage target (under 1 nA at 1.0 V) holds, but the clamp needs a sharper threshold, for
+example a comparator-driven shunt. This is not fixed yet.
