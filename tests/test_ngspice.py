@@ -1,18 +1,11 @@
 """ngspice runner tests"""
+from pathlib import Path
+
 import pytest
 
 from trotank import ngspice
 
-DIVIDER = """divider
-vsource top 0 1.2
-rupper top middle 3k
-rlower middle 0 1k
-.control
-op
-echo "middle_v = $&v(middle)"
-.endc
-.end
-"""
+DIVIDER = (Path(__file__).parent / "cases" / "divider.sp").read_text()
 
 
 def test_reads_known_divider(tmp_path):
