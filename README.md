@@ -100,8 +100,8 @@ The project's own rows sit beside these in signoff/trotank.toml, from the same r
 | hold_flat | -1 to 1 mV | -0.11 to 0.04 mV |
 | hold_gain | at least 8 mV for a 10 mV step | 8.16 to 8.43 mV |
 | ready_low_at_072, ready_high_at_090 | 1 | 1 at every corner, 10 us and 1 ms ramps |
-| limiter_clamp | at most 1.9 V on the store, 0 dBm, load open | 2.39 V at tt (pending) |
-| stress_voltage | at most 1.95 V across any 1.8 V device, same case | 2.39 V at tt, the limiter's shunt (pending) |
+| limiter_clamp | at most 1.9 V on the store, 0 dBm, load open | 2.39 V at tt, 2.27 to 2.50 V over the corners (pending) |
+| stress_voltage | at most 1.95 V across any 1.8 V device, same case | 2.39 V at tt across the limiter's shunt, 2.50 V at ss_cold (pending) |
 
 ## Bench times
 
