@@ -11,13 +11,10 @@ OFFSET = 4
 
 
 def main():
-    def report(line):
-        print(line, flush=True)
-
     setup = rfpath.Setup.from_environment(dbm=-10, load_ohm=100e3)
-    report(f"loop bench at lscale {setup.lscale}")
-    best, _ = rfpath.steady_best(setup, probe_volts=0.9, low=0.3, high=1.6, report=report)
-    report(f"best code {best}")
+    rfpath.report(f"loop bench at lscale {setup.lscale}")
+    best, _ = rfpath.steady_best(setup, probe_volts=0.9, low=0.3, high=1.6, report=rfpath.report)
+    rfpath.report(f"best code {best}")
     print(f"best_code = {best}")
 
     for start in (best - OFFSET, best + OFFSET):
@@ -25,8 +22,8 @@ def main():
             raise rfpath.SearchError(f"start code {start} is outside the bank")
 
         # Precharge to the start code's own steady state
-        lower, _ = setup.steady_state(start, 0.02, 1.6, report=report)
-        report(f"whole circuit from code {start}, store at {lower:.4f} V")
+        lower, _ = setup.steady_state(start, 0.02, 1.6, report=rfpath.report)
+        rfpath.report(f"whole circuit from code {start}, store at {lower:.4f} V")
         text = whole.deck(setup.header, setup.netlist, setup.vdd, setup.lscale, start, lower, CYCLES)
         figures = ngspice.run(text, setup.folder, f"loop_from_{start:02d}",
                               ["loaded_code", "final_code", "final_vout_v"], timeout=3600)
@@ -34,7 +31,7 @@ def main():
         final = round(figures["final_code"])
         if loaded != start:
             raise rfpath.SearchError(f"the logic loaded code {loaded}, not {start}")
-        report(f"  from {start}: code {final} after {CYCLES} cycles, store {figures['final_vout_v']:.4f} V")
+        rfpath.report(f"  from {start}: code {final} after {CYCLES} cycles, store {figures['final_vout_v']:.4f} V")
         print(f"code_error = {abs(final - best)}")
 
 

@@ -11,15 +11,12 @@ OPEN_OHM = 1e12
 
 
 def main():
-    def report(line):
-        print(line, flush=True)
-
     # Best code at 0 dBm with the load open
     setup = rfpath.Setup.from_environment(dbm=0, load_ohm=OPEN_OHM)
-    report(f"stress at 0 dBm, load open, supply {setup.vdd} V")
-    best, _ = rfpath.best_code(setup, probe_volts=1.5, report=report)
-    lower, upper = setup.steady_state(best, 0.5, 3.0, report=report)
-    report(f"store settles at {lower:.4f} V at code {best}")
+    rfpath.report(f"stress at 0 dBm, load open, supply {setup.vdd} V")
+    best, _ = rfpath.best_code(setup, probe_volts=1.5, report=rfpath.report)
+    lower, upper = setup.steady_state(best, 0.5, 3.0, report=rfpath.report)
+    rfpath.report(f"store settles at {lower:.4f} V at code {best}")
     print(f"store_v = {upper:.4f}")
 
     # Device voltages with the loop supply up and off
@@ -37,7 +34,7 @@ def main():
         figures = ngspice.run(text, setup.folder, f"stress_supply_{round(supply * 100):03d}",
                               [f"stress_{index}" for index in range(len(labels))])
         label, volts = stress.worst(figures, labels)
-        report(f"  supply {supply} V: largest {volts:.3f} V, {label}")
+        rfpath.report(f"  supply {supply} V: largest {volts:.3f} V, {label}")
         worst_volts = max(worst_volts, volts)
     print(f"device_v = {worst_volts:.4f}")
 

@@ -172,11 +172,13 @@ def steady_best(setup, probe_volts, low, high, report=print):
     return chosen, results
 
 
+def report(line):
+    """Print a progress line at once, so a long bench shows where it is."""
+    print(line, flush=True)
+
+
 def report_best(setup, probe_volts, low, high):
     """Run the steady-state search and print its figures; returns the store level at the best code."""
-    def report(line):
-        print(line, flush=True)
-
     report(f"search at {setup.dbm} dBm into {setup.load_ohm:.3g} ohm, lscale {setup.lscale}")
     best, results = steady_best(setup, probe_volts, low, high, report=report)
     lower, upper, amplitude = results[best]
