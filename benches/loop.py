@@ -22,9 +22,9 @@ def main():
             raise rfpath.SearchError(f"start code {start} is outside the bank")
 
         # Precharge to the start code's own steady state
-        lower, _ = setup.steady_state(start, 0.02, 1.6, report=rfpath.report)
-        rfpath.report(f"whole circuit from code {start}, store at {lower:.4f} V")
-        text = whole.deck(setup.header, setup.netlist, setup.vdd, setup.lscale, start, lower, CYCLES)
+        level, levels = setup.steady_state(start, 0.3, 1.6, report=rfpath.report)
+        rfpath.report(f"whole circuit from code {start}, store at {level:.4f} V")
+        text = whole.deck(setup.header, setup.netlist, setup.vdd, setup.lscale, start, levels, CYCLES)
         figures = ngspice.run(text, setup.folder, f"loop_from_{start:02d}",
                               ["loaded_code", "final_code", "final_vout_v"], timeout=3600)
         loaded = round(figures["loaded_code"])

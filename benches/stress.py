@@ -15,9 +15,9 @@ def main():
     setup = rfpath.Setup.from_environment(dbm=0, load_ohm=OPEN_OHM)
     rfpath.report(f"stress at 0 dBm, load open, supply {setup.vdd} V")
     best, _ = rfpath.best_code(setup, probe_volts=1.5, report=rfpath.report)
-    lower, upper = setup.steady_state(best, 0.5, 3.0, report=rfpath.report)
-    rfpath.report(f"store settles at {lower:.4f} V at code {best}")
-    print(f"store_v = {upper:.4f}")
+    level, levels = setup.steady_state(best, 1.5, 3.0, report=rfpath.report)
+    rfpath.report(f"store settles at {level:.4f} V at code {best}")
+    print(f"store_v = {level:.4f}")
 
     # Device voltages with the loop supply up and off
     netlist = Path(setup.netlist).read_text()
@@ -30,7 +30,7 @@ def main():
     for supply in (setup.vdd, 0.0):
         case = copy.copy(setup)
         case.vdd = supply
-        text = case.deck(best, upper, probes)
+        text = case.deck(best, levels, probes)
         figures = ngspice.run(text, setup.folder, f"stress_supply_{round(supply * 100):03d}",
                               [f"stress_{index}" for index in range(len(labels))])
         label, volts = stress.worst(figures, labels)

@@ -56,7 +56,7 @@ def test_pick_best_empty_fails():
 def test_code_outside_bank_fails(tmp_path):
     setup = rfpath.Setup("h", "n", tmp_path, 1.8, -10, 100e3)
     with pytest.raises(rfpath.SearchError):
-        setup.net_current(32, 1.0)
+        setup.currents(32, rfpath.shared_levels(1.0))
 
 
 def test_missing_environment_fails(monkeypatch):
@@ -65,9 +65,21 @@ def test_missing_environment_fails(monkeypatch):
         rfpath.Setup.from_environment(-10, 100e3)
 
 
-def test_deck_precharges_every_stage():
+def test_shared_levels():
+    levels = rfpath.shared_levels(0.8, error=0.1)
+    assert levels[-1] == pytest.approx(0.8)
+    assert levels[0] == pytest.approx(0.2)
+    assert levels[3] == pytest.approx(0.5)
+    assert levels[6] == pytest.approx(0.8)
+
+
+def test_deck_feeds_every_inner_node():
     setup = rfpath.Setup("h", "n", "/tmp", 1.8, -10, 100e3)
-    deck = setup.deck(21, 0.8)
+    deck = setup.deck(21, rfpath.shared_levels(0.8))
     assert "vbit0 b0 0 1.8" in deck and "vbit1 b1 0 0" in deck and "vbit4 b4 0 1.8" in deck
-    assert "v(xrectifier.stage2)=0.40000" in deck
-    assert "v(xrectifier.pump4)=0.70000" in deck
+    assert "vhold vstore 0 0.800000" in deck
+    assert "vfeed_stage2 level_stage2 0 0.400000" in deck
+    assert "lfeed_pump4 choke_pump4 xrectifier.pump4" in deck
+    assert "v(xrectifier.pump4)=0.700000" in deck
+    for node in rfpath.INNER_NODES:
+        assert f'echo "net_{node} = $&net_{node}"' in deck

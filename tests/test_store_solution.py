@@ -64,8 +64,6 @@ def test_same_level_from_both_precharges(circuit):
     assert abs(from_low - from_high) < 0.010
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the rectifier's inner nodes settle in microseconds at -20 dBm, "
-                   "so a 0.3 V error in their precharge moves the solution by far more than 10 mV")
 def test_precharge_error_moves_little(circuit):
     plain = solve(circuit, 0.02, 1.6)
     disturbed = solve(circuit, 0.02, 1.6, error=0.3)

@@ -1,13 +1,27 @@
-"""Rectifier, bank and coil alone: store current, steady state and best code."""
+"""Rectifier, bank and coil alone: node currents, steady state and best code."""
 import math
 import os
 from pathlib import Path
+
+import numpy as np
 
 from . import ngspice, steady
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 900e6
 SOURCE_OHM = 50.0
+
+# DC nodes of the rectifier in chain order, with their shares of the store
+INNER_NODES = ("pump1", "stage1", "pump2", "stage2", "pump3", "stage3", "pump4")
+SHARES = (1 / 8, 1 / 4, 3 / 8, 1 / 2, 5 / 8, 3 / 4, 7 / 8)
+
+# Feed of an inner node: a damped choke passes the node's RF swing and
+# carries only its net DC current, which the solver drives to zero.
+FEED_OHM = "25k"
+FEED_HENRY = "100u"
+
+# Largest gap between two steady states started 0.3 V apart
+AGREEMENT_VOLTS = 0.010
 
 
 class SearchError(RuntimeError):
@@ -21,6 +35,11 @@ def available_watts(dbm):
 def source_amplitude(dbm):
     """Open-circuit amplitude of a 50 ohm source that makes dbm available."""
     return math.sqrt(8 * SOURCE_OHM * available_watts(dbm))
+
+
+def shared_levels(vstore, error=0.0):
+    """Every DC node at its share of the store, the inner ones moved by error."""
+    return np.array([vstore * share + error for share in SHARES] + [vstore])
 
 
 class Setup:
@@ -50,17 +69,25 @@ class Setup:
         return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
                    float(os.environ["SIGNOFF_VDD"]), dbm, load_ohm, lscale=lscale, **options)
 
-    def deck(self, code, vstore, probes=()):
-        """Deck with the store held at vstore and every rectifier node precharged to its share.
+    def deck(self, code, levels, probes=()):
+        """Deck with the store held and every inner node fed at its level.
 
+        levels holds the inner nodes in chain order and the store last.
         probes are extra control lines, which need every node saved.
         """
         bits = "\n".join(f"vbit{k} b{k} 0 {self.vdd if (code >> k) & 1 else 0}" for k in range(5))
-        precharge = " ".join(
-            [f"v(xrectifier.stage{k})={vstore * k / 4 + self.precharge_error:.5f}" for k in range(1, 4)]
-            + [f"v(xrectifier.pump{k})={vstore * (2 * k - 1) / 8 + self.precharge_error:.5f}" for k in range(1, 5)])
+        feeds = "\n".join(
+            f"vfeed_{node} level_{node} 0 {level:.6f}\n"
+            f"rfeed_{node} level_{node} choke_{node} {FEED_OHM}\n"
+            f"lfeed_{node} choke_{node} xrectifier.{node} {FEED_HENRY}"
+            for node, level in zip(INNER_NODES, levels))
+        precharge = " ".join(f"v(xrectifier.{node})={level:.6f}" for node, level in zip(INNER_NODES, levels))
         stop = self.settle_ns + self.window_ns
-        return f"""* RF path at code {code}, store held at {vstore:.4f} V
+        window = f"from={self.settle_ns}n to={stop}n"
+        measures = "\n".join(f"meas tran net_{node} avg i(vfeed_{node}) {window}\necho \"net_{node} = $&net_{node}\""
+                             for node in INNER_NODES)
+        saved = " ".join(["i(vhold)", "v(rfrec)"] + [f"i(vfeed_{node})" for node in INNER_NODES])
+        return f"""* RF path at code {code}, store held at {levels[-1]:.4f} V
 .include {self.header}
 .include {self.netlist}
 .include {ROOT / 'spice' / 'coil.spice'}
@@ -80,41 +107,56 @@ vsupply vdd 0 {self.vdd}
 {bits}
 
 * Store held, load beside it
-vhold vstore 0 {vstore:.6f}
+vhold vstore 0 {levels[-1]:.6f}
 rload vstore 0 {self.load_ohm:.6g}
+
+* Inner nodes fed
+{feeds}
 .ic {precharge}
 
 .control
 set num_threads=1
-{"" if probes else "save i(vhold) v(rfrec)"}
+{"" if probes else f"save {saved}"}
 tran 10p {stop}n {self.settle_ns}n 10p
-meas tran net avg i(vhold) from={self.settle_ns}n to={stop}n
-meas tran swing pp v(rfrec) from={self.settle_ns}n to={stop}n
-echo "net_a = $&net"
+meas tran net_store avg i(vhold) {window}
+meas tran swing pp v(rfrec) {window}
+echo "net_store = $&net_store"
 echo "swing_v = $&swing"
+{measures}
 {chr(10).join(probes)}
 .endc
 .end
 """
 
-    def net_current(self, code, vstore):
-        """Mean current the rectifier sends into the store beyond the load's share."""
+    def currents(self, code, levels):
+        """Mean net current into every DC node, store last, at fixed levels."""
         if not 0 <= code <= 31:
             raise SearchError(f"code {code} is outside the bank")
         self.runs += 1
-        name = f"path_c{code:02d}_v{round(vstore * 1e4):05d}"
-        figures = ngspice.run(self.deck(code, vstore), self.folder, name, ["net_a", "swing_v"])
+        name = f"path_c{code:02d}_r{self.runs:04d}"
+        names = [f"net_{node}" for node in INNER_NODES] + ["net_store", "swing_v"]
+        figures = ngspice.run(self.deck(code, levels), self.folder, name, names)
         self.rfrec_amplitude = figures["swing_v"] / 2
-        return figures["net_a"]
+        return np.array([figures[name] for name in names[:-1]])
 
     def output_current(self, code, vstore):
-        """Current the rectifier delivers at vstore, load included."""
-        return self.net_current(code, vstore) + vstore / self.load_ohm
+        """Current the rectifier delivers at vstore with the inner nodes at their shares, load included."""
+        return self.currents(code, shared_levels(vstore))[-1] + vstore / self.load_ohm
 
-    def steady_state(self, code, low, high, report=print):
+    def steady_state(self, code, low, high, start=None, report=print):
+        """Store level at which every DC node of the RF path is balanced.
+
+        The solver starts with the store at `low` and the inner nodes at their
+        shares (moved by the precharge error), or from the given levels. A
+        level above `high` is an error. Returns the store level and every
+        node's level.
+        """
         report(f"steady state at code {code}")
-        lower, upper = steady.solve(lambda v: self.net_current(code, v), low, high, report=report)
-        return lower, upper
+        first = shared_levels(low, self.precharge_error) if start is None else np.array(start, dtype=float)
+        levels, _ = steady.solve(lambda values: self.currents(code, values), first, report=report)
+        if not 0 < levels[-1] <= high:
+            raise steady.SteadyStateError(f"code {code}: steady state {levels[-1]:.4f} V lies outside 0 to {high:.3f} V")
+        return float(levels[-1]), levels
 
     def efficiency_pct(self, vstore):
         return 100 * vstore ** 2 / self.load_ohm / available_watts(self.dbm)
@@ -158,18 +200,30 @@ def pick_best(values):
 def steady_best(setup, probe_volts, low, high, report=print):
     """Best code by steady-state output among the current search's peak and its neighbours.
 
-    Returns the code and a dict of code -> (lower, upper, RFREC amplitude).
+    Returns the code and a dict of code -> (store level, every node's level,
+    RFREC amplitude).
     """
     best, _ = best_code(setup, probe_volts, report=report)
     results = {}
-    for code in (best - 1, best, best + 1):
-        lower, upper = setup.steady_state(code, low, high, report=report)
-        results[code] = (lower, upper, setup.rfrec_amplitude)
-        report(f"  code {code}: {lower:.4f} to {upper:.4f} V, RFREC {setup.rfrec_amplitude:.3f} V")
+    start = None
+    for code in (best, best - 1, best + 1):
+        level, levels = setup.steady_state(code, low, high, start=start, report=report)
+        results[code] = (level, levels, setup.rfrec_amplitude)
+        start = levels
+        report(f"  code {code}: {level:.4f} V, RFREC {setup.rfrec_amplitude:.3f} V")
     chosen = pick_best({code: result[0] for code, result in results.items()})
     if chosen in (0, 31):
         raise SearchError(f"best code {chosen} is on a bank end")
     return chosen, results
+
+
+def agreement(setup, code, level, high, report=print):
+    """Steady state again from 0.3 V above; returns the gap to level in volts."""
+    report(f"second start at code {code}, 0.3 V above")
+    again, _ = setup.steady_state(code, 0.0, high + 0.3, start=shared_levels(level + 0.3), report=report)
+    gap = abs(again - level)
+    report(f"  {again:.4f} V against {level:.4f} V")
+    return gap
 
 
 def report(line):
@@ -181,10 +235,13 @@ def report_best(setup, probe_volts, low, high):
     """Run the steady-state search and print its figures; returns the store level at the best code."""
     report(f"search at {setup.dbm} dBm into {setup.load_ohm:.3g} ohm, lscale {setup.lscale}")
     best, results = steady_best(setup, probe_volts, low, high, report=report)
-    lower, upper, amplitude = results[best]
+    level, _, amplitude = results[best]
+    gap = agreement(setup, best, level, high, report=report)
     print(f"{setup.runs} runs")
     print(f"best_code = {best}")
     print(f"rfrec_v = {amplitude:.4f}")
-    print(f"drift_mv = {1e3 * (upper - lower):.3f}")
-    print(f"vout_v = {lower:.5f}")
-    return lower
+    print(f"drift_mv = {1e3 * gap:.3f}")
+    print(f"vout_v = {level:.5f}")
+    if gap > AGREEMENT_VOLTS:
+        raise steady.SteadyStateError(f"starts 0.3 V apart disagree by {1e3 * gap:.1f} mV at code {best}")
+    return level

@@ -1,54 +1,77 @@
-"""Steady state of the store from the sign of its mean net current."""
-import math
+"""Steady state of the rectifier's DC nodes from their net currents."""
+import numpy as np
 
 
 class SteadyStateError(RuntimeError):
     pass
 
 
-def solve(net_current, low, high, width=0.002, limit=24, report=print):
-    """Find the store voltage at which net_current(v) crosses zero, falling with v.
+def chain_groups(size):
+    """Columns that can be moved in one evaluation.
 
-    net_current(low) must be positive and net_current(high) negative. An
-    Illinois false-position search keeps both ends, so the answer is a bracket
-    [lower, upper] no wider than `width`. Returns (lower, upper).
+    Each node of the rectifier's chain touches only its two neighbours, so
+    nodes three places apart change disjoint rows of the Jacobian.
     """
-    def measure(volts):
-        value = net_current(volts)
-        if not math.isfinite(value):
-            raise SteadyStateError(f"net current at {volts:.4f} V is {value}")
-        return value
+    return [list(range(first, size, 3)) for first in range(min(3, size))]
 
-    f_low = measure(low)
-    f_high = measure(high)
-    report(f"  bracket {low:.4f} V: {f_low:+.3e} A, {high:.4f} V: {f_high:+.3e} A")
-    if not (f_low > 0 > f_high):
-        raise SteadyStateError(
-            f"no crossing between {low:.3f} V ({f_low:+.3e} A) and {high:.3f} V ({f_high:+.3e} A)")
 
-    side = 0
-    steps = 0
-    while high - low > width:
-        steps += 1
-        if steps > limit:
-            raise SteadyStateError(f"bracket still {1e3 * (high - low):.1f} mV wide after {limit} steps")
-        guess = (low * f_high - high * f_low) / (f_high - f_low)
+def jacobian(currents, levels, base, step):
+    """Chain Jacobian of currents at levels by grouped forward differences."""
+    size = len(levels)
+    matrix = np.zeros((size, size))
+    for group in chain_groups(size):
+        moved = levels.copy()
+        moved[group] += step
+        change = (checked(currents, moved) - base) / step
+        for column in group:
+            for row in (column - 1, column, column + 1):
+                if 0 <= row < size:
+                    matrix[row, column] = change[row]
+    return matrix
 
-        # Keep the guess off the ends so both sides keep moving
-        margin = 0.1 * (high - low)
-        guess = min(max(guess, low + margin), high - margin)
-        value = measure(guess)
-        report(f"  {guess:.4f} V: {value:+.3e} A")
-        if value > 0:
-            low, f_low = guess, value
-            if side == 1:
-                f_high /= 2
-            side = 1
-        elif value < 0:
-            high, f_high = guess, value
-            if side == -1:
-                f_low /= 2
-            side = -1
+
+def checked(currents, levels):
+    values = np.asarray(currents(levels), dtype=float)
+    if values.shape != levels.shape or not np.all(np.isfinite(values)):
+        raise SteadyStateError(f"unreadable net currents {values} at {np.round(levels, 4)}")
+    return values
+
+
+def solve(currents, start, tolerance=5e-4, largest_step=0.15, difference=4e-3, limit=16, report=print):
+    """Levels at which every node's net DC current is zero.
+
+    currents(levels) returns each node's net current, positive where the node
+    would charge up; the nodes follow the rectifier's chain. Newton's method
+    starts from `start` with a Jacobian of grouped differences, updates it by
+    Broyden's rule after each step and takes a new one when a step fails to
+    halve the currents. Every node's current must fall as its own level rises.
+    Returns the levels and the size of the last step.
+    """
+    levels = np.array(start, dtype=float)
+    base = checked(currents, levels)
+    matrix = None
+    for iteration in range(limit):
+        if matrix is None:
+            matrix = jacobian(currents, levels, base, difference)
+            rising = [index for index in range(len(levels)) if not matrix[index, index] < 0]
+            if rising:
+                raise SteadyStateError(f"net current does not fall with level at node {rising[0]}")
+        step = -np.linalg.solve(matrix, base)
+        largest = float(np.max(np.abs(step)))
+        damped = largest > largest_step
+        if damped:
+            step *= largest_step / largest
+        levels = levels + step
+        current = checked(currents, levels)
+        moved = min(largest, largest_step)
+        report(f"  step {iteration + 1}: store {levels[-1]:.4f} V, largest move {1e3 * moved:.2f} mV, "
+               f"largest net current {1e9 * float(np.max(np.abs(current))):.3f} nA")
+        if largest < tolerance:
+            return levels, largest
+        if np.linalg.norm(current) > 0.5 * np.linalg.norm(base) and not damped:
+            matrix = None
         else:
-            return guess, guess
-    return low, high
+            matrix = matrix + np.outer(current - base - matrix @ step, step) / float(step @ step)
+        base = current
+    raise SteadyStateError(f"no steady state after {limit} steps from {np.round(start, 4)}")
+

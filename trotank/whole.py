@@ -1,23 +1,22 @@
 """Whole harvester with the tuner logic, started from a loaded code."""
 from pathlib import Path
 
-from .rfpath import FREQUENCY, SOURCE_OHM, source_amplitude
+from .rfpath import FREQUENCY, INNER_NODES, SOURCE_OHM, source_amplitude
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 500
 FIRST_EDGE_NS = 250
 
 
-def deck(header, netlist, vdd, lscale, start_code, precharge, cycles, dbm=-10, load_ohm=100e3):
+def deck(header, netlist, vdd, lscale, start_code, levels, cycles, dbm=-10, load_ohm=100e3):
     """Deck that loads start_code on the first clock edge and runs the loop for `cycles` edges.
 
-    precharge is the store voltage of the start code's steady state; every
-    rectifier node is set to its share of it.
+    levels are the start code's steady-state levels of the rectifier's inner
+    nodes in chain order, store last, and precharge the whole circuit.
     """
     bits = "\n".join(f"vcode{k} code_in{k} 0 {vdd if (start_code >> k) & 1 else 0}" for k in range(5))
-    ic = " ".join([f"v(vstore)={precharge:.5f}"]
-                  + [f"v(xtop.xrectifier.stage{k})={precharge * k / 4:.5f}" for k in range(1, 4)]
-                  + [f"v(xtop.xrectifier.pump{k})={precharge * (2 * k - 1) / 8:.5f}" for k in range(1, 5)])
+    ic = " ".join([f"v(vstore)={levels[-1]:.5f}"]
+                  + [f"v(xtop.xrectifier.{node})={level:.5f}" for node, level in zip(INNER_NODES, levels)])
     load_end = FIRST_EDGE_NS + PERIOD_NS // 2
     stop = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2 + 50
     sample = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2
