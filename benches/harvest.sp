@@ -43,18 +43,16 @@ adrive [latch_d track_b_d track_a_d b4_d b3_d b2_d b1_d b0_d] [latch track_b tra
 
 .control
 set num_threads=1
-save v(vstore) v(b0) v(b1) v(b2) v(b3) v(b4) v(ready) v(track_a) v(track_b) v(latch) v(dec) v(done)
+save v(vstore) v(b0) v(b1) v(b2) v(b3) v(b4) v(track_a) v(track_b) v(latch) v(dec) v(done)
 tran 20p 12.25u 0 20p
 let code = (v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4)) / vdd_level
 let square = v(vstore) * v(vstore)
 meas tran vmean avg v(vstore) from=10.25u to=12.25u
 meas tran vsquare avg square from=10.25u to=12.25u
 meas tran code_final find code at=12.2u
-meas tran ready_final find v(ready) at=12.2u
 let eff = 100 * vsquare / 100k / 100u
 echo "vout_v = $&vmean"
 echo "final_code = $&code_final"
-echo "ready_v = $&ready_final"
 echo "eff_pct = $&eff"
 .endc
 .end

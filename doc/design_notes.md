@@ -92,6 +92,21 @@ stage reads "below".
 A minimum-length leakage pull-up on the start-up node leaked about 17 nA at ff_hot, left the start-up device half on
 and shifted the bias. The pull-up is now 0.42/1.
 
+## Monitor READY held high at 0.72 V when VREF came late
+
+With VREF ramping with or after VDD, the startup bench ended with READY high and the store at 0.72 V, for both the
+10 us and the 1 ms ramp. While VREF was still low the comparator saw VIN above VREF. Once the 7 us bias-good delay ran
+out, READY rose and switched the hysteresis on. When VREF then reached 0.80 V, the store sat inside the hysteresis band,
+above the falling trip near 0.68 V, so READY stayed high (R5). Bias-good could not help, since it watches the monitor's
+own bias, not VREF. GOOD now also waits for VREF. A weak NMOS on VREF against an 8 nA load holds the delay node low
+until VREF passes 0.51 V (ff_hot) to 0.60 V (ss_cold). After that, five series 1/20 PMOS from VBP charge 0.46 pF at
+about 0.6 nA until the node reaches VDD - |Vtp|, which takes 0.47 to 0.72 ms over ff_hot and ss_cold with 30 mismatch
+samples each. By then a 1 ms VREF ramp has passed 0.75 V with at least 186 us to spare. READY and the hysteresis stay
+off until GOOD, and the hysteresis then turns on from the comparator's present answer. A feedback PMOS latches the
+delay node once GOOD rises, and the sense stage's pull-down is a 12 nA copy of the reference, so the slow node draws
+no crowbar current. The startup bench now runs 1.5 ms past the last ramp, and the trip bench holds VIN at 0.6 V for
+1 ms before its ramp, so that the delay has run out before either bench reads READY.
+
 ## Differentiator delay node overshot to 2.4 V
 
 The starved inverter that delays track_a's rising edge first had its starving device between the input NMOS and
