@@ -83,3 +83,23 @@ def test_missing_current_fails():
 def test_undecided_search_fails():
     with pytest.raises(steady.SteadyStateError):
         steady.solve(chain(TARGET), np.full(8, 0.02), limit=2, report=quiet)
+
+
+def clamped(target, slope=15e-3, knee=0.005):
+    """The open chain with a limiter on the store: no current below its knee, 15 mA/V above, zero at target."""
+    currents = chain(target, load_ohm=1e12)
+
+    def shunt(volts):
+        return slope * knee * np.logaddexp(0, (volts - target[-1] + 0.005) / knee)
+
+    def net(levels):
+        values = currents(levels)
+        values[-1] -= shunt(levels[-1]) - shunt(target[-1])
+        return values
+    return net
+
+
+def test_sharp_clamp_converges_from_far_below():
+    target = 1.65 * np.arange(1, 9) / 8
+    levels, _ = steady.solve(clamped(target), 0.5 * np.arange(1, 9) / 8, report=quiet)
+    assert abs(levels[-1] - target[-1]) < 1e-3

@@ -2,6 +2,10 @@
 import numpy as np
 
 
+# Largest number of halvings of one Newton step
+HALVINGS = 6
+
+
 class SteadyStateError(RuntimeError):
     pass
 
@@ -44,7 +48,9 @@ def solve(currents, start, tolerance=5e-4, largest_step=0.15, difference=4e-3, l
     would charge up; the nodes follow the rectifier's chain. Newton's method
     starts from `start` with a Jacobian of grouped differences, updates it by
     Broyden's rule after each step and takes a new one when a step fails to
-    halve the currents. Every node's current must fall as its own level rises.
+    halve the currents. A step that raises the currents is halved until they
+    fall, and a new Jacobian follows it. Every node's current must fall as its
+    own level rises.
     Returns the levels and the size of the last step.
     """
     levels = np.array(start, dtype=float)
@@ -61,14 +67,25 @@ def solve(currents, start, tolerance=5e-4, largest_step=0.15, difference=4e-3, l
         damped = largest > largest_step
         if damped:
             step *= largest_step / largest
-        levels = levels + step
-        current = checked(currents, levels)
+        # Halve a step that raises the currents, since a steep clamp makes Newton overshoot
         moved = min(largest, largest_step)
+        trial = checked(currents, levels + step)
+        halvings = 0
+        while np.linalg.norm(trial) > np.linalg.norm(base) and moved > tolerance and halvings < HALVINGS:
+            step *= 0.5
+            moved *= 0.5
+            halvings += 1
+            trial = checked(currents, levels + step)
+        if halvings:
+            damped = True
+            report(f"  step {iteration + 1} halved {halvings} times")
+        levels = levels + step
+        current = trial
         report(f"  step {iteration + 1}: store {levels[-1]:.4f} V, largest move {1e3 * moved:.2f} mV, "
                f"largest net current {1e9 * float(np.max(np.abs(current))):.3f} nA")
-        if largest < tolerance:
-            return levels, largest
-        if np.linalg.norm(current) > 0.5 * np.linalg.norm(base) and not damped:
+        if moved < tolerance and not halvings:
+            return levels, moved
+        if halvings or (np.linalg.norm(current) > 0.5 * np.linalg.norm(base) and not damped):
             matrix = None
         else:
             matrix = matrix + np.outer(current - base - matrix @ step, step) / float(step @ step)
