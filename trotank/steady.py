@@ -4,6 +4,9 @@ import numpy as np
 
 # Largest number of halvings of one Newton step
 HALVINGS = 6
+# Smallest step that is halved: below it the currents' own scatter between
+# runs can make a good step look worse
+HALVING_VOLTS = 0.02
 
 
 class SteadyStateError(RuntimeError):
@@ -48,8 +51,8 @@ def solve(currents, start, tolerance=5e-4, largest_step=0.15, difference=4e-3, l
     would charge up; the nodes follow the rectifier's chain. Newton's method
     starts from `start` with a Jacobian of grouped differences, updates it by
     Broyden's rule after each step and takes a new one when a step fails to
-    halve the currents. A step that raises the currents is halved until they
-    fall, and a new Jacobian follows it. Every node's current must fall as its
+    halve the currents. A step of more than HALVING_VOLTS that raises the
+    currents is halved until they fall, and a new Jacobian follows it. Every node's current must fall as its
     own level rises.
     Returns the levels and the size of the last step.
     """
@@ -71,7 +74,7 @@ def solve(currents, start, tolerance=5e-4, largest_step=0.15, difference=4e-3, l
         moved = min(largest, largest_step)
         trial = checked(currents, levels + step)
         halvings = 0
-        while np.linalg.norm(trial) > np.linalg.norm(base) and moved > tolerance and halvings < HALVINGS:
+        while np.linalg.norm(trial) > np.linalg.norm(base) and moved > HALVING_VOLTS and halvings < HALVINGS:
             step *= 0.5
             moved *= 0.5
             halvings += 1
