@@ -32,7 +32,7 @@ def chain(target, load_ohm=10e6):
 
 
 def test_chain_groups_do_not_overlap():
-    assert steady.chain_groups(8) == [[0, 3, 6], [1, 4, 7], [2, 5]]
+    assert steady.chain_groups(8) == [[0, 3, 6], [1, 4], [2, 5], [7]]
     assert steady.chain_groups(2) == [[0], [1]]
 
 
@@ -103,3 +103,20 @@ def test_sharp_clamp_converges_from_far_below():
     target = 1.65 * np.arange(1, 9) / 8
     levels, _ = steady.solve(clamped(target), 0.5 * np.arange(1, 9) / 8, report=quiet)
     assert abs(levels[-1] - target[-1]) < 1e-3
+
+
+def store_coupled(target, share=4.0):
+    """The chain with every inner node also drawing current in step with the store, zero at target."""
+    currents = chain(target)
+    slope = 1e-8 / 0.04
+
+    def net(levels):
+        values = currents(levels)
+        values[:-1] -= share * slope * (levels[-1] - target[-1])
+        return values
+    return net
+
+
+def test_store_reaching_every_node_converges():
+    levels, _ = steady.solve(store_coupled(TARGET), TARGET + 0.05, report=quiet)
+    assert np.max(np.abs(levels - TARGET)) < 1e-3

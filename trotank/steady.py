@@ -4,8 +4,7 @@ import numpy as np
 
 # Largest number of halvings of one Newton step
 HALVINGS = 6
-# Smallest step that is halved: below it the currents' own scatter between
-# runs can make a good step look worse
+# Smallest step that is halved; shorter steps near the solution are taken whole
 HALVING_VOLTS = 0.02
 
 
@@ -16,10 +15,15 @@ class SteadyStateError(RuntimeError):
 def chain_groups(size):
     """Columns that can be moved in one evaluation.
 
-    Each node of the rectifier's chain touches only its two neighbours, so
-    nodes three places apart change disjoint rows of the Jacobian.
+    Each inner node of the rectifier's chain touches only its two neighbours,
+    so inner nodes three places apart change disjoint rows of the Jacobian.
+    The store, last, moves alone: every well junction ends on it, so it
+    reaches every node.
     """
-    return [list(range(first, size, 3)) for first in range(min(3, size))]
+    if size < 2:
+        return [list(range(size))]
+    inner = size - 1
+    return [list(range(first, inner, 3)) for first in range(min(3, inner))] + [[inner]]
 
 
 def jacobian(currents, levels, base, step):
@@ -31,7 +35,8 @@ def jacobian(currents, levels, base, step):
         moved[group] += step
         change = (checked(currents, moved) - base) / step
         for column in group:
-            for row in (column - 1, column, column + 1):
+            rows = range(size) if column == size - 1 else (column - 1, column, column + 1)
+            for row in rows:
                 if 0 <= row < size:
                     matrix[row, column] = change[row]
     return matrix
