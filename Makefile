@@ -3,26 +3,53 @@
 CELLS := rectifier tuning_bank differentiator strongarm monitor
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LVS_NETLISTS := build/xschem/lvs/rectifier.spice
+XSCHEM_TCL := set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
 COSIM := build/cosim/tuner_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist cosim test signoff harvest clean
+.PHONY: all netlist lvs cosim layout test signoff harvest clean
 
-all: netlist cosim
+all: netlist lvs cosim layout
 
 netlist: $(NETLISTS)
+
+lvs: $(LVS_NETLISTS)
 
 cosim: $(COSIM)
 
 # Netlist one leaf
 # xschem exits early without a .xschem folder in HOME, and runs started
-# together need the memory undo buffer.
-build/xschem/%.spice: xschem/%.sch
+# together need the memory undo buffer. Local symbols are in xschem/.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	@echo "netlisting $*"
-	@xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem --tcl 'set undo_type memory' $< > build/xschem/$*.log 2>&1
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem --tcl '$(XSCHEM_TCL)' $< > build/xschem/$*.log 2>&1
 	@test -s $@ || (cat build/xschem/$*.log; echo "no netlist for $*"; exit 1)
+
+# LVS netlist of one leaf
+# lvs_ignore shorts the well resistors and drops the well junctions and the
+# well labels, so the bodies join their anodes as drawn.
+build/xschem/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem/lvs $(HOME)/.xschem
+	@echo "netlisting $* for LVS"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/xschem/lvs --tcl '$(XSCHEM_TCL); set lvs_ignore 1' $< > build/xschem/lvs/$*.log 2>&1
+	@test -s $@ || (cat build/xschem/lvs/$*.log; echo "no LVS netlist for $*"; exit 1)
+	@! grep -q well_junction $@ || (echo "well junction left in the LVS netlist of $*"; exit 1)
+
+# Draw the bank layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/tuning_bank.gds
+
+layout: $(LAYOUTS)
+
+build/layout/tuning_bank.gds: layout/tuning_bank.tcl
+	@mkdir -p build/layout
+	@echo "drawing tuning_bank"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/tuning_bank.tcl < /dev/null > build/layout/tuning_bank.log 2>&1
+	@test -s $@ || (cat build/layout/tuning_bank.log; echo "no layout for tuning_bank"; exit 1)
 
 # Build the d_cosim library
 # vlnggen names its library after the first .v file, so the wrapper is copied under that name.

@@ -40,7 +40,9 @@ def circuit(tmp_path_factory):
         path = ROOT / "build" / "xschem" / f"{cell}.spice"
         if not path.is_file():
             pytest.fail(f"{path} is missing: run make first")
-        cells.append(path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends"))
+        text = path.read_text().replace("**.subckt", ".subckt").replace("**.ends", ".ends")
+        # The rectifier's netlist includes the well junction model by a path from the project's root
+        cells.append(text.replace(".include spice/", f".include {ROOT / 'spice'}/"))
     header = folder / "header.spice"
     header.write_text(TYPICAL.format(kit=KIT))
     netlist = folder / "cells.spice"

@@ -161,3 +161,112 @@ limiter senses VSTORE through three diode-connected nfet_01v8 in series and mirr
 shunt, so the sense current grows by only about a decade for each 0.25 V on the store, while the rectifier delivers
 about 80 uA at 1.5 V. The leakage target (under 1 nA at 1.0 V) holds, but the clamp needs a sharper threshold, for
 example a comparator-driven shunt. This is not fixed yet.
+
+## Kit well-junction model stopped every transient
+
+The kit's p-well to deep n-well junction, sky130_fd_pr__model__parasitic__diode_pw2dn, is a level-3 diode. In ngspice
+its DC current comes in steps and a transient of the RF path stopped with "timestep too small" within a few
+nanoseconds. A level-1 copy of its values with the sidewall given as jsw and cjsw on pj, or with a series rs, stopped
+the same way at 5.8 ns on the pump-4 well. spice/well_junction.spice now carries the bottom and the edge as two
+level-1 diodes with the kit's saturation currents, capacitances, gradings and temperature terms, and the well's
+lateral resistance is a resistor of its own. At 100 um2 and 40 um it gives 53.21 fF at 0 V and 38.98 fF at 1 V of
+reverse bias, the kit model's AC values. The kit's sw_pw_dnw_cj still moves it with the corner.
+
+## Well resistance halved the -20 dBm current
+
+With each p-well tapped along its short sides (452 ohm for a 28 um diode in four 7 um fingers), the rectifier at
+code 7, tt, -20 dBm, store held at 0.2 V, delivered 15 nA. With the same wells at 1 ohm it delivered 42.5 nA, and
+with no wells 38 nA at its own best code. The well capacitance swings with its pump node and its current crosses the
+well's lateral resistance, which at -20 dBm loads the pump nodes far more than the rectifier does (review case P6).
+Each diode is now drawn as single-finger slices, each between two tap strips along its long side: the resistance is
+4400 ohm/sq times (half the diffusion plus 0.47 um) over the slice width, halved for the two sides and divided by the
+number of slices. The 14/0.5 diode in two 7 um slices has 159 ohm, 36.7 um2 and 24.9 um of well.
+
+## Steady state at a sharp clamp and with the wells
+
+Two changes to trotank/steady.py came from the sweep and the limiter work. A sharp limiter on the store made Newton
+steps overshoot from +84 uA to -2 mA and cycle between 1.59 and 1.78 V: a step of more than 20 mV that raises the node
+currents is now halved until they fall (test: a limiter knee of 15 mA/V from 0.5 V). With the wells in, a 1 mV move of
+the store changed every inner node's current by 1 to 26 nA, since every well junction ends on the store, while the
+grouped Jacobian kept only its two neighbours; Newton then cycled around 1.005 V at ss_cold. The store's column is
+now taken whole in its own run (test: a chain whose store reaches every node, which the old grouping solved 1.4 mV
+off).
+
+## RF path chosen again with the wells in
+
+Each point below was run by a scratch sweep harness outside the project on the schematic with the well junctions and
+resistances in, the wire estimates of spice/wire_loads.spice (30 fF on rfrec from each of the rectifier and the bank),
+the bank's switch of 3.3 um a unit and C1 4.85 um. Best codes come from the current search at -10 dBm, 0.9 V held,
+100 kohm, lscale 1.2 and 0.8 at each corner ("end" is a peak on a bank end); efficiency from the steady-state search
+at -10 dBm into 100 kohm at lscale 1; "nc" is a run whose solver did not converge (before the two solver changes
+above); the -20 dBm output is the steady state at tt into 10 Mohm. Points base, A and B used a first well geometry
+tapped on the short sides (1.2 kohm for 10 um in four fingers), and the rest the sliced geometry.
+
+| Point | Coil | Diode W/L, slices | Coupling side | Unit side | Codes ss_cold 1.2 / 0.8 | tt 1.2 / 0.8 | ff_hot 1.2 / 0.8 | Efficiency ss_cold / tt / ff_hot | -20 dBm out, tt |
+|---|---|---|---|---|---|---|---|---|---|
+| base | 80 nH | 28/0.15, 4 | 15.66 | 2.2 | end / 12 | end / 17 | 4 / 24 | nc | 0.142 V |
+| A | 80 nH | 10/0.5, 4 | 15.66 | 2.5 | 5 / 16 | 7 / 20 | 10 / 26 | 6.64% / - / - | 0.136 V |
+| B | 100 nH | 10/0.5, 4 | 12 | 2.2 | 2 / 12 | 3 / 17 | 6 / 23 | 6.93% / - / - | - |
+| A1 | 80 nH | 10/0.5, 2 | 15.66 | 2.5 | 3 / 13 | 5 / 18 | 8 / 23 | nc | 0.193 V |
+| A2 | 80 nH | 14/0.5, 2 | 15.66 | 2.7 | end / 9 | 1 / 12 | 4 / 16 | nc | 0.210 V |
+| A3 | 80 nH | 10/0.15, 2 | 15.66 | 2.5 | 4 / 15 | 7 / 19 | 10 / 26 | nc | 0.136 V |
+| A4 | 80 nH | 20/0.5, 4 | 15.66 | 2.7 | end / 6 | end / 9 | end / 13 | nc | 0.223 V |
+| B1 | 100 nH | 8/0.5, 2 | 12 | 2.2 | 1 / 12 | 3 / 16 | 6 / 23 | nc | 0.318 V |
+| C1 | 70 nH | 20/0.15, 4 | 15.66 | 2.7 | 2 / 12 | 4 / 16 | 7 / 22 | 7.87% / nc / 12.75% | - |
+| C2 | 65 nH | 28/0.15, 4 | 15.66 | 3.0 | end / 8 | 1 / 12 | 4 / 16 | 6.76% / 8.73% / - | - |
+| C4 | 75 nH | 14/0.15, 2 | 15.66 | 2.7 | 2 / 12 | 4 / 16 | 7 / 21 | - | - |
+| E1 | 80 nH | 28/0.15, 4 | 15.66 | 2.2 | end / 7 | end / 12 | end / 19 | best code 0 at ss_cold | - |
+| E2 | 80 nH | 20/0.15, 4 | 15.66 | 2.2 | end / 12 | 1 / 18 | 5 / 26 | - | - |
+| F2 | 80 nH | 14/0.5, 2 | 22 | 2.5 | end / 10 | 1 / 13 | 4 / 19 | nc | - |
+| F3 | 80 nH | 10/0.15, 2 | 22 | 2.5 | 4 / 14 | 6 / 19 | 10 / 25 | - | - |
+| G1 | 80 nH | 20/0.15, 4 | 22 | 2.2 | end / 11 | end / 17 | 4 / 25 | 10.19% / 12.13% / 14.58% | - |
+| G2 | 75 nH | 20/0.15, 4 | 22 | 2.2 | end / 14 | 2 / 20 | 7 / 29 | 9.81% / 11.86% / 14.57% | - |
+| G3 | 75 nH | 16/0.15, 4 | 25 | 2.2 | 3 / 17 | 6 / 23 | 11 / end | 9.29% / 11.40% / 14.33% | - |
+| G4 | 80 nH | 16/0.15, 4 | 25 | 2.2 | 1 / 14 | 4 / 20 | 8 / 28 | 9.70% / 11.60% / 14.39% | - |
+| G5 | 75 nH | 20/0.15, 4 | 25 | 2.4 | end / 11 | 2 / 16 | 6 / 23 | 9.89% / 11.89% / 14.44% | - |
+| G6 | 80 nH | 14/0.5, 2 | 25 | 2.2 | end / 12 | 1 / 18 | 5 / 25 | 10.41% / 12.06% / 14.05% | - |
+
+The efficiency row holds at every corner and is met already, so it decides: G6 is the only point besides G1 with 10%
+at ss_cold, and it has the larger margin there and at the nominal coil (best codes 5, 8 and 14 at ss_cold, tt and
+ff_hot, against 4, 7 and 13 for G1). The rectifier is G6: an 80 nH coil, 14/0.5 diodes in two slices and 1.28 pF
+coupling capacitors (25 um). The 0.5 um length conducts more per micron at the same drop, and the larger coupling
+capacitor raises the share of RF on each pump node against the diode and its well.
+
+No point holds the bank range at both coil limits. The points that come closest (A3, F3: codes 4 to 26 and 4 to 25)
+hold 8 to 9% at ss_cold. The fixed part moves by about 45 fF between ss_cold and ff_hot and the unit by +20% and -18%
+(the MIM corner's 95 nm edge on a 2.35 um unit), so the six runs ask for about 26 codes of the 23 that the margins
+leave whenever the diodes are large enough for 10% at ss_cold. bank_range and loop_lock stay open with G6's codes.
+
+The rectifier as built gives, from `signoff sim signoff/trotank.toml efficiency --corner CORNER` on the schematic
+rectifier (with its limiter) and the schematic bank: 12.04% at tt (code 8), 10.37% at ss_cold (code 5) and 13.88% at
+ff_hot (code 14). With the drawn bank's extracted netlist in place of the bank's schematic and wire estimate, ss_cold
+gives 10.51% at code 4.
+
+## Sensitivity on the corrected method
+
+Every figure here is the steady state of every DC node at the best code at tt, -20 dBm into 10 Mohm, from the
+sensitivity bench's method (two starts 0.3 V apart within 10 mV), on the schematic. The first build's rectifier
+without wells gave 0.280 V at code 13. With the wells in: the first build's 28 um diodes with the short-side well
+taps gave 0.142 V (point base above), 100 nH with 8/0.5 diodes gave 0.318 V (B1, which leaves no code at ss_cold and
+tt with the coil at 1.2 times), and the rectifier as built (G6) gives 0.269 V at code 9. None reaches 0.5 V.
+
+The bound: at -20 dBm the source's open-circuit amplitude is 63 mV, and the coil's series loss caps the RF at RFREC
+near 0.39 V at 80 nH (0.46 V at 100 nH); the schematic reaches 0.36 V. The output is about 2N (k V_rfrec - V_d) with
+N = 4, so 0.5 V needs k V_rfrec - V_d of at least 63 mV. The built rectifier's 0.269 V means about 34 mV: with k near
+0.93, V_d is near 0.30 V at the stage current of 27 nA, the wells' loss included. Lowering V_d by 30 mV takes about
+2.5 times the diode width (n V_T ln of the width ratio), whose wells then cost the bank range, and a longer coil
+raises V_rfrec by up to 30% and costs the bank range too (B1). The row stays open.
+
+## Comparator limiters tried
+
+A limiter with a sharp threshold was tried in two forms on a block bench of its own, and neither is in the design.
+Two strings fed from VSTORE, two diode-connected pfets against two pfets over an nfet diode, compared at one node
+that drives an 8 um shunt, held a static trip of 1.647 to 1.671 V over the corners with 0.35 nA of leakage at 1.0 V
+at ff_hot. It failed fast: a 90 uA step into 3 pF from 1.1 V peaked at 2.08 V at tt and 2.16 V at ss_cold, because
+the sense string runs at about 25 nA at the trip (the leakage row caps it) and its node carries about 100 fF. Below
+the trip the compare node discharged through only a few nA, so after an overshoot the shunt pulled the store 100 to
+300 mV below the trip for microseconds, and from an empty store the feed-forward capacitor and the shunt's overlap
+left the node at 0.74 V with nothing to discharge it, so the store stayed near 1.1 V. A separate slope limiter (0.8
+pF onto a second shunt's gate, drained by a string of long nfets) held the turn-on peak to 1.79 to 1.90 V but
+floated at low VSTORE. The soft three-device limiter stays in the rectifier, and limiter_clamp and stress_voltage
+stay open.
