@@ -7,9 +7,8 @@ xdifferentiator vstore vref track_a track_b held_a held_b vdd vss differentiator
 xstrongarm held_b held_a latch dec done vdd vss strongarm
 xmonitor vstore vref ready vdd vss monitor
 
-* Wire loads of undrawn leaves
+* Wire loads of undrawn leaves; the bank's extracted netlist carries its own
 xrectifier_wires rfrec vstore vss rectifier_wires
-xbank_wires rfin rfrec vss tuning_bank_wires
 xdifferentiator_wires vstore vref held_a held_b vss differentiator_wires
 xstrongarm_wires dec done vss strongarm_wires
 xmonitor_wires vstore vref ready vss monitor_wires

@@ -8,12 +8,6 @@ crf rf vss 30f
 cstore vstore vss 20f
 .ends rectifier_wires
 
-* Pad-side arm and bank rail
-.subckt tuning_bank_wires rfin rfrec vss
-crfin rfin vss 30f
-crfrec rfrec vss 30f
-.ends tuning_bank_wires
-
 * Store sense and hold nodes
 .subckt differentiator_wires vin vref out_a out_b vss
 cvin vin vss 5f

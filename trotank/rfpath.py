@@ -101,7 +101,6 @@ rantenna antenna rfin {SOURCE_OHM}
 xcoil rfin rfrec coil lscale={self.lscale}
 xbank rfin rfrec b0 b1 b2 b3 b4 vdd 0 tuning_bank
 xrectifier rfrec vstore 0 rectifier
-xbank_wires rfin rfrec 0 tuning_bank_wires
 xrectifier_wires rfrec vstore 0 rectifier_wires
 vsupply vdd 0 {self.vdd}
 {bits}
