@@ -26,13 +26,17 @@ def main():
         rfpath.report(f"whole circuit from code {start}, store at {level:.4f} V")
         text = whole.deck(setup.header, setup.netlist, setup.vdd, setup.lscale, start, levels, CYCLES)
         figures = ngspice.run(text, setup.folder, f"loop_from_{start:02d}",
-                              ["loaded_code", "final_code", "final_vout_v"], timeout=3600)
+                              ["loaded_code", "final_code", "final_vout_v"] + whole.cycle_names(CYCLES),
+                              timeout=3600)
         loaded = round(figures["loaded_code"])
         final = round(figures["final_code"])
         if loaded != start:
             raise rfpath.SearchError(f"the logic loaded code {loaded}, not {start}")
         rfpath.report(f"  from {start}: code {final} after {CYCLES} cycles, store {figures['final_vout_v']:.4f} V")
         print(f"code_error = {abs(final - best)}")
+        codes = " ".join(str(round(figures[f"cycle_code_{k}"])) for k in range(1, CYCLES + 1))
+        rfpath.report(f"  codes {codes}")
+        print(f"held_step_mv = {whole.held_step(figures, CYCLES, best, start):.3f}")
 
 
 if __name__ == "__main__":

@@ -6,6 +6,38 @@ from .rfpath import FREQUENCY, INNER_NODES, SOURCE_OHM, source_amplitude
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 500
 FIRST_EDGE_NS = 250
+# Read the code 200 ns after a rising edge, and B - A 10 ns after B holds on the falling edge
+CODE_AFTER_NS = 200
+HELD_AFTER_NS = PERIOD_NS // 2 + 10
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def cycle_names(cycles):
+    """Figure names of each cycle's code and held B - A in the deck's output."""
+    return [name for k in range(1, cycles + 1) for name in (f"cycle_code_{k}", f"cycle_held_mv_{k}")]
+
+
+def held_step(figures, cycles, best, start):
+    """Held B - A in mV of the first step from best -+ 2 to best -+ 1 on the way from start.
+
+    A start below best climbs, so the step is best - 2 to best - 1; a start
+    above it falls, so the step is best + 2 to best + 1. A run without that
+    step is an error.
+    """
+    if start == best:
+        raise LoopError(f"start code {start} is the best code, so no step leads to it")
+    side = -1 if start < best else 1
+    before, after = best + 2 * side, best + side
+    previous = start
+    for k in range(1, cycles + 1):
+        code = round(figures[f"cycle_code_{k}"])
+        if previous == before and code == after:
+            return figures[f"cycle_held_mv_{k}"]
+        previous = code
+    raise LoopError(f"the run from code {start} never stepped from {before} to {after}")
 
 
 def deck(header, netlist, vdd, lscale, start_code, levels, cycles, dbm=-10, load_ohm=100e3):
@@ -18,6 +50,12 @@ def deck(header, netlist, vdd, lscale, start_code, levels, cycles, dbm=-10, load
     ic = " ".join([f"v(vstore)={levels[-1]:.5f}"]
                   + [f"v(xtop.xrectifier.{node})={level:.5f}" for node, level in zip(INNER_NODES, levels)])
     load_end = FIRST_EDGE_NS + PERIOD_NS // 2
+    # Each cycle's code after its rising edge, and B - A once B holds on the falling edge
+    cycles_text = "\n".join(
+        f"meas tran code_{k} find code at={FIRST_EDGE_NS + PERIOD_NS * k + CODE_AFTER_NS}n\n"
+        f"meas tran held_{k} find held at={FIRST_EDGE_NS + PERIOD_NS * k + HELD_AFTER_NS}n\n"
+        f"echo \"cycle_code_{k} = $&code_{k}\"\necho \"cycle_held_mv_{k} = $&held_{k}\""
+        for k in range(1, cycles + 1))
     stop = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2 + 50
     sample = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2
     return f"""* Loop from code {start_code}, lscale {lscale}
@@ -62,15 +100,17 @@ adrive [latch_d track_b_d track_a_d b4_d b3_d b2_d b1_d b0_d] [latch track_b tra
 
 .control
 set num_threads=1
-save v(vstore) v(b0) v(b1) v(b2) v(b3) v(b4)
+save v(vstore) v(b0) v(b1) v(b2) v(b3) v(b4) v(xtop.held_a) v(xtop.held_b)
 tran 20p {stop}n 0 20p
 let code = (v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4)) / {vdd}
+let held = 1000 * (v(xtop.held_b) - v(xtop.held_a))
 meas tran first find code at={FIRST_EDGE_NS + 200}n
 meas tran final find code at={sample}n
 meas tran vout avg v(vstore) from={sample - PERIOD_NS}n to={sample}n
 echo "loaded_code = $&first"
 echo "final_code = $&final"
 echo "final_vout_v = $&vout"
+{cycles_text}
 .endc
 .end
 """
