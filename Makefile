@@ -9,7 +9,7 @@ COSIM := build/cosim/tuner_cosim.so
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist lvs cosim layout test signoff harvest clean
+.PHONY: all netlist lvs cosim layout test signoff harvest crossings clean
 
 all: netlist lvs cosim layout
 
@@ -66,6 +66,18 @@ harvest: all
 	signoff sim signoff/trotank.toml harvest --corner tt
 
 # Tests: pytest, then every configuration whole
+# Crossings, outside CI: each block's shortest bench between the locked corners
+CROSSING_CORNERS := slow_hot fast_cold sf fs slow_cap_low fast_cap_high
+CROSSING_BENCHES := strongarm monitor startup differentiator tuning_bank efficiency
+
+crossings: all
+	@for corner in $(CROSSING_CORNERS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "crossing $$bench at $$corner"; \
+			signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner || exit 1; \
+		done; \
+	done
+
 test: all
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do \
