@@ -78,12 +78,28 @@ crossings: all
 		done; \
 	done
 
+# pytest and the drawn cells' configurations run beside the harvester's sign-off,
+# which takes the longest; their logs follow it
+SIDE_CONFIGS := $(filter-out signoff/trotank.toml,$(CONFIGS))
+
 test: all
-	python3 -m pytest -q tests
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@echo "pytest and $(SIDE_CONFIGS) run beside signoff/trotank.toml; logs in build/test/"
+	@rm -rf build/test; mkdir -p build/test; \
+	(python3 -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status) & \
+	for config in $(SIDE_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		(signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status) & \
+	done; \
+	echo "signoff run signoff/trotank.toml"; \
+	signoff run signoff/trotank.toml; echo $$? > build/test/trotank.status; \
+	wait; \
+	status=0; \
+	for log in build/test/*.log; do \
+		name=$$(basename $$log .log); \
+		echo "$$name:"; cat $$log; \
+		test "$$(cat build/test/$$name.status)" = 0 || status=1; \
+	done; \
+	test "$$(cat build/test/trotank.status)" = 0 && test $$status = 0
 
 clean:
 	rm -rf build
