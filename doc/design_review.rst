@@ -7,8 +7,10 @@ does about it and which bench or test shows it. A row that says "open" names the
 
 The first build changed the plan in one place that the review did not see. The rectifier's diode-connected
 nfet_01v8_lvt devices need about 0.75 V of RF amplitude at -10 dBm, so the rectifier's input resistance is near 7 kohm
-instead of 1.4 kohm. The coil therefore grew from 40 nH to 100 nH and the bank unit from 25 fF to 8.1 fF (see
-doc/design_notes.md). The cases below are judged against that design.
+instead of 1.4 kohm. The design as built has an 80 nH coil, an 11 fF bank unit (2.2 um MIM), and a rectifier of
+14/0.5 diodes in two slices, each in its own p-well, with 1.28 pF coupling capacitors (doc/design_notes.md, "RF path
+chosen again with the wells in"). The cases below are judged against that design. The review of the first build (B1
+to B8) and of the plan's second edition (P1 to P6) follow the first review's cases.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +26,9 @@ doc/design_notes.md). The cases below are judged against that design.
      - serious
      - The rectifier cell carries a shunt limiter fed from VSTORE alone: a three-device sense stack mirrored 380 times
        into a shunt. 0 dBm is the largest input.
-     - Open: the stress bench at 0 dBm with the load open gives 2.39 V on the store and across the limiter's shunt at
-       tt (rows limiter_clamp and stress_voltage, pending). The limiter's leakage is inside every sensitivity run.
+     - Open: the stress bench at 0 dBm with the load open gives 2.38 V on the store and across the limiter's shunt at
+       tt (rows limiter_clamp and stress_voltage, pending; see B4). The limiter's leakage is inside every sensitivity
+       run.
    * - R2
      - An off bank switch whose drain sits at VDD peaks at 2 to 2.5 V.
      - serious
@@ -43,33 +46,36 @@ doc/design_notes.md). The cases below are judged against that design.
    * - R4
      - A store that settles in 10 to 15 us is read from its own precharge and passes falsely.
      - serious
-     - The store is held by the bench and the zero of its mean net current is found by a bracketing secant search,
-       with every rectifier node precharged to its share.
-     - Row steady_state_drift; tests/test_steady.py solves a known store from both precharges and fails on a
-       swapped sign, a missing crossing, an unreadable current and an undecided search.
+     - The store is held by the bench and every DC node of the rectifier, the store with its seven inner nodes, is
+       solved for zero net current by damped Newton steps (trotank/steady.py).
+     - Row steady_state_drift (two starts 0.3 V apart); tests/test_steady.py solves known chains from starts far
+       apart, at a sharp clamp and with a store that reaches every node, and fails on a swapped sign, an unreadable
+       or missing current and an undecided search.
    * - R5
      - The monitor wakes with READY high at 0.72 V when the store charged before the loop supply came up.
      - serious
-     - A bias-good signal from the monitor's reference holds READY low and the hysteresis off until the bias is up.
-     - Rows ready_low_at_072 and ready_high_at_090 in the startup bench, 10 us and 1 ms ramps. VREF arriving with or
-       after VDD is not run yet (pending).
+     - A good signal holds READY low and the hysteresis off until the monitor's bias is up and VREF has been above
+       about 0.55 V for a delay of 0.47 to 0.72 ms; the hysteresis then turns on from the comparator's answer.
+     - Rows ready_low_at_072 and ready_high_at_090 in the startup bench: VREF before, with and after VDD, 10 us and
+       1 ms ramps, at every corner.
    * - R6
      - The -10 dBm link does not close once coil and bank losses are counted.
      - serious
-     - The coil, bank unit and rectifier were chosen together in one steady-state sweep of the RF path.
+     - The coil, bank unit and rectifier were chosen together in one steady-state sweep of the RF path with the wells
+       in; efficiency decided the point.
      - Efficiency bench, and harvest for the whole circuit.
    * - R7
      - A one-code step near the peak is smaller than the comparator's offset, so the loop ends two codes off.
      - serious
      - D is reset to VREF while A tracks, the differentiator time constant is long against the 250 ns step, and the
        StrongARM has a designed offset toward "fell".
-     - Rows hold_gain, strongarm_offset and strongarm_offset_corners; the loop bench. The held B - A for a one-code step
-       in the whole circuit is not measured yet (pending).
+     - Rows hold_gain, strongarm_offset and strongarm_offset_corners; row held_step on the loop bench (see S1).
    * - R8
      - At -20 dBm the coil's parallel loss caps RFREC, so each diode must drop very little at 50 nA.
      - serious
-     - The coil was raised to 100 nH, which lifts RFREC to about 0.43 V at -20 dBm.
-     - Sensitivity bench, which prints rfrec_v beside vout_v.
+     - The coil stays at 80 nH, which the bank range and the efficiency need; RFREC reaches 0.36 V at -20 dBm on the
+       schematic.
+     - Open: sensitivity bench, which prints rfrec_v beside vout_v (0.269 V at tt, pending with its analysis).
    * - R9
      - A transient that waits for the store runs past the time limit.
      - serious
@@ -89,14 +95,20 @@ doc/design_notes.md). The cases below are judged against that design.
    * - S1
      - The one-code signal after store settling, decay and hold sharing is below the comparator's worst threshold.
      - serious
-     - The differentiator's time constant is at least 3 us and B's capacitor is reset to VREF with A. Holding B 400 ns
-       after the step does not fit a 2 MHz clock of 50% duty and was not adopted.
-     - Open: held B - A for one-code steps at the worst corner, against the total 3-sigma threshold, is pending.
+     - The differentiator's time constant is above 9 us and B's capacitor is reset to VREF with A. The loop bench
+       prints the held B - A of the step from best -+ 2 to best -+ 1 on each start, and row held_step holds every one
+       at 6 mV or more. The limit comes from the StrongARM's own 30 samples at tt (bisection bench): the offsets toward
+       "fell" ran from 1.37 to 4.71 mV, so a held step must beat 4.71 mV, and 6 mV keeps a quarter of it (about 1.7
+       random sigma) above. It is not to be eased.
+     - Row held_step on the loop bench, at every corner and both coil limits; HELD_STEP_RESULT
    * - S2
      - Capacitance-only extraction hides feed resistance that eats the efficiency margin.
      - serious
-     - Not built yet: the rectifier and bank are not drawn.
-     - Pending with the drawn cells.
+     - The bank's feed and ground return are drawn on metal5 and a metal2-to-metal5 bar, 0.12 ohm counted in squares
+       and cuts in layout/tuning_bank.tcl. The rectifier is not drawn yet.
+     - One extraction of the bank with resistance, outside CI, gave 0.05 ohm on rfrec and showed the switch contacts
+       (6.0 ohm on bit 4, 32.7 ohm on bit 0) lowering the lowest bit Q to 34.6 at ss_cold against 44.1 with
+       capacitance only. The rectifier's count is pending with its layout.
    * - S3
      - The model of distant starts leaves out store settling and the differentiator, so it reports lock where the
        transistors stall.
@@ -104,3 +116,82 @@ doc/design_notes.md). The cases below are judged against that design.
      - Not built yet: the model must carry the store time constant, the differentiator, the hold sharing and the
        comparator offset.
      - Pending with the model.
+   * - B1
+     - The -20 dBm state read its own inner-node precharge.
+     - serious
+     - Every DC node is solved (R4), so starts 0.3 V apart and a 0.3 V precharge error agree within 10 mV.
+     - tests/test_store_solution.py (both tests pass: 0.2801 V against 0.2801 V on the first build's rectifier); row
+       steady_state_drift on the sensitivity bench.
+   * - B2
+     - The fixed capacitance at RFREC puts the best code on a bank end at the corners and coil limits.
+     - serious
+     - One sweep of coil, diode, coupling capacitor and bank unit with the wells in (doc/design_notes.md). No point
+       holds codes 4 to 27 in all six runs while keeping 10% at ss_cold: the six runs ask for about 26 codes.
+     - Open: row bank_range (best codes 0 at ss_cold and 1 at tt with the coil at 1.2 times) and loop_lock, pending.
+       Row bank_range_nominal holds (codes 4 to 14 with the drawn bank).
+   * - B3
+     - The -20 dBm output needs 63 mV of k V_rfrec - V_d and the first build had 34 mV.
+     - serious
+     - The sweep weighed the coil and the pump-node load against the range and efficiency, which come first.
+     - Open: row sensitivity, 0.269 V at tt, with four attempts on the corrected method and the bound in
+       doc/design_notes.md.
+   * - B4
+     - The limiter lets the store reach about 2.4 to 2.5 V at 0 dBm with the load open.
+     - serious
+     - Two comparator limiters were tried on a block bench and failed their turn-on or recovery (doc/design_notes.md);
+       the three-device limiter stays.
+     - Open: rows limiter_clamp and stress_voltage; the turn-on case is not in the stress bench yet.
+   * - B5
+     - The body-on-anode diodes had no wells in the schematic.
+     - serious
+     - Each diode but MC1 has its well junction to VSTORE and its lateral resistance in the schematic, marked for LVS
+       to leave out (make lvs). spice/well_junction.spice carries the kit's junction as two level-1 diodes.
+     - Every bench of trotank.toml simulates the wells; the LVS netlist build/xschem/lvs/rectifier.spice has none.
+   * - B6
+     - The schematics were grids of labels.
+     - minor
+     - The rectifier, bank and monitor are drawn with wires in signal-flow order.
+     - Reading xschem/rectifier.sch, tuning_bank.sch and monitor.sch. The differentiator and StrongARM sheets are still
+       label grids.
+   * - B7
+     - The documents disagreed on the design.
+     - minor
+     - The README, this table and the design notes state the design as built.
+     - Reading the documents.
+   * - B8
+     - CI was near its 30 minutes before layout and further work.
+     - serious
+     - The StrongARM's offset comes from a bisection of 16 decisions, the store test is the only simulation in pytest,
+       and the bank's layout checks run in their own configuration.
+     - CI_TIME_RESULT
+   * - P1
+     - The wells and the feed use up the bank-range budget.
+     - serious
+     - The sweep put the wells and 60 fF of wiring on RFREC and measured the range instead of budgeting it.
+     - Open with B2.
+   * - P2
+     - A slow limiter lets the store overshoot at turn-on.
+     - serious
+     - Not built: the turn-on case is not in the stress bench, since the limiter that would pass it is not designed.
+     - Open with B4.
+   * - P3
+     - At -20 dBm the loop reads every step as a fall.
+     - serious
+     - Not built: the slow step belongs with the model.
+     - Pending with the model.
+   * - P4
+     - The rows ask for most of CI's CPU time.
+     - serious
+     - Bench times are recorded in the README.
+     - CI_TIME_RESULT
+   * - P5
+     - The done-clocked flag has no reset.
+     - minor
+     - Not built: comes with the logic bench.
+     - Pending (logic_reset).
+   * - P6
+     - Each pump-node well's lateral resistance costs efficiency.
+     - minor
+     - Each diode is two slices, each between tap strips along its long side, and the resistance (159 ohm) is in the
+       schematic. At 452 ohm the -20 dBm current fell to 15 nA against 42.5 nA at 1 ohm.
+     - The efficiency and sensitivity benches simulate it.

@@ -28,18 +28,21 @@ sign-off. A run that ends in `SIGNOFF OPEN` has failures that all stand in signo
 | `make harvest` | Netlists the leaves, builds the tuner for d_cosim and runs the whole harvester from reset at typical |
 | `make test` | The same build, the pytest tests of the measurement code, then `signoff run` whole on every configuration in signoff/ |
 
-`make` alone only builds: the xschem leaves go to build/xschem/ and the tuner library to build/cosim/.
+`make` alone only builds: the xschem leaves go to build/xschem/ (and their LVS netlists to build/xschem/lvs/), the
+drawn bank to build/layout/ and the tuner library to build/cosim/. The bank's picture doc/tuning_bank_layout.png is
+made from that GDS by `$PYTHON_EXE layout/png.py build/layout/tuning_bank.gds doc/tuning_bank_layout.png 900`.
 
 ## Design
 
 | Cell | Source | Contents |
 |---|---|---|
-| rectifier | xschem/rectifier.sch | Four Villard stages of 28 um nfet_01v8_lvt diodes with their bodies on the anodes, 0.5 pF MIM coupling capacitors with the top plate on RF, 0.8 pF stage stores, and a shunt limiter on VSTORE |
-| tuning_bank | xschem/tuning_bank.sch | C1 (50 fF) at RFIN, and five binary bits of an 11 fF MIM unit at RFREC, each switched to ground by a 3.3 um-per-unit nfet_01v8 with its own input inverter and driver. Off drains are biased near VDD/2 |
+| rectifier | xschem/rectifier.sch | Four Villard stages of 14/0.5 nfet_01v8_lvt diodes in two slices, bodies on the anodes, each but the first in its own p-well in a deep n-well on VSTORE (the well junction and lateral resistance are in the schematic); 1.28 pF MIM coupling capacitors with the top plate on RF, 0.8 pF stage stores, and a three-device shunt limiter on VSTORE. Not drawn yet |
+| tuning_bank | xschem/tuning_bank.sch, layout/tuning_bank.tcl | C1 (50 fF) at RFIN, and five binary bits of an 11 fF MIM unit (2.2 um) at RFREC, each switched to ground by a 3.3 um-per-unit nfet_01v8 with its own input inverter and driver, off drains biased from a mid-rail divider. Drawn in Magic: bits 4 and 3 about the array's centre, switches beside their bits, feed and return on top metal (0.12 ohm). Every bench simulates its extracted netlist |
 | differentiator | xschem/differentiator.sch | 1.4 pF from VSTORE to D, 7.3 Mohm of res_xhigh_po from D to VREF, D reset to VREF while A tracks, 200 fF hold capacitors behind equal transmission gates with half-size dummies |
 | strongarm | xschem/strongarm.sch | StrongARM with an NMOS input pair, NAND SR latch, done gate and output inverters, and an inverter delay before evaluation |
-| monitor | xschem/monitor.sch | Weak-inversion hysteretic comparator on VSTORE against VREF, beta-multiplier reference with start-up and bias-good |
-| harvester | spice/harvester.spice | The analog top: the five leaves and their estimated wire loads (spice/wire_loads.spice) |
+| monitor | xschem/monitor.sch | Weak-inversion hysteretic comparator on VSTORE against VREF, beta-multiplier reference with start-up, and a good signal that holds READY low and the hysteresis off until the bias is up and VREF has been up for 0.47 to 0.72 ms |
+| harvester | spice/harvester.spice | The analog top: the five leaves and the estimated wire loads of the undrawn ones (spice/wire_loads.spice) |
+| well_junction | spice/well_junction.spice | The kit's p-well to deep n-well junction as two level-1 diodes, which ngspice can run in a transient |
 | coil | spice/coil.spice | 80 nH times lscale with the series resistance of Q = 20 at 900 MHz, off the core |
 | tuner | rtl/tuner.sv, rtl/tuner_cosim.sv | Search logic and phases; the wrapper has one input and one output vector for d_cosim |
 
@@ -51,12 +54,12 @@ sign-off. A run that ends in `SIGNOFF OPEN` has failures that all stand in signo
 | rfrec | inout | Rectifier input; the coil joins rfin to rfrec off the core |
 | vstore | output | Rectified output to the store and the load |
 | vdd, vss | supply | Loop supply, 1.62 to 1.98 V, and ground |
-| vref | input | 0.80 V reference for the monitor and the differentiator, through 10 kohm |
+| vref | input | 0.80 V reference for the monitor and the differentiator, through 10 kohm, before, with or after VDD |
 | clk | input | 2 MHz loop clock, 50% duty |
 | rst_n | input | Asynchronous reset: code 16, direction up |
 | mode[1:0] | input | 00 run, 01 load code_in, 10 freeze, 11 step the code by one each clock |
 | code_in[4:0] | input | Start code for load |
-| ready | output | High once VSTORE has risen through 0.80 V |
+| ready | output | High once VSTORE has risen through 0.80 V. It stays low until 0.47 to 0.72 ms after VREF passes about 0.55 V, so VREF must ramp to 0.80 V within about 1 ms |
 
 ### Loop cycle
 
@@ -65,6 +68,20 @@ sign-off. A run that ends in `SIGNOFF OPEN` has failures that all stand in signo
 | clk rises | track_a falls and A holds. The tuner takes dec, steps the code (a fall reverses it, and so does a bank end) and raises track_b |
 | clk falls | track_b falls and B holds. latch rises, and the comparator starts after its own inverter delay |
 | done rises | latch falls, the SR latch keeps dec, and track_a rises after the differentiator's own 40 to 70 ns delay, holding D at VREF |
+
+## Layout
+
+The bank is drawn by layout/tuning_bank.tcl, one Magic script with the unit side, the switch finger and C1's side as
+variables at its top. The 31 units sit in one array with bits 4 and 3 about its centre, each bit's switch fingers
+under its own column, rfrec on metal5 over the array and the ground return on a metal2-to-metal5 bar; the script's
+comment table counts 0.12 ohm of feed and return in the RF current's path. signoff/tuning_bank.toml checks it alone
+(DRC in KLayout and Magic, LVS in netgen, row bank_bit_q on the extracted cell, and a planted missing via on bit 1
+that LVS must catch), and trotank.toml simulates its extracted netlist in every bench.
+
+![Bank layout](doc/tuning_bank_layout.png)
+
+The rectifier is not drawn yet. Its schematic carries each diode's well junction and lateral resistance, marked
+lvs_ignore, and `make lvs` writes the netlist that its layout will be matched against, with every body on its anode.
 
 ## Results
 
@@ -102,6 +119,31 @@ The project's own rows sit beside these in signoff/trotank.toml, from the same r
 | ready_low_at_072, ready_high_at_090 | 1 | 1 at every corner, 10 us and 1 ms ramps |
 | limiter_clamp | at most 1.9 V on the store, 0 dBm, load open | 2.39 V at tt, 2.27 to 2.50 V over the corners (pending) |
 | stress_voltage | at most 1.95 V across any 1.8 V device, same case | 2.39 V at tt across the limiter's shunt, 2.50 V at ss_cold (pending) |
+
+## Crossings
+
+Each block's shortest bench ran once at the corners between the locked ones, outside CI, on the schematic leaves and
+the extracted bank: `make crossings`, which runs `signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER`
+(slow_hot is ss at 1.62 V and 125 C with high R and C, fast_cold ff at 1.62 V and -40 C with low R and C, sf and fs
+at 1.8 V and 27 C, slow_cap_low ss at 1.62 V and 0 C with low R and C, fast_cap_high ff at 1.98 V and 70 C with high
+R and C).
+
+| Figure | slow_hot | fast_cold | sf | fs | slow_cap_low | fast_cap_high |
+|---|---|---|---|---|---|---|
+| StrongARM offset (1 to 5 mV) | 4.28 mV | 2.38 mV | 3.54 mV | 2.98 mV | 2.10 mV | 4.53 mV |
+| Monitor trip (0.74 to 0.86 V) | 0.802 V | 0.801 V | 0.801 V | 0.801 V | 0.801 V | 0.801 V |
+| Monitor hysteresis (0.08 to 0.16 V) | 0.160 V | 0.095 V | 0.126 V | 0.117 V | 0.113 V | 0.136 V |
+| READY at 0.72 V and 0.90 V, every VREF order | low, high | low, high | low, high | low, high | low, high | low, high |
+| Held step for 10 mV, flat hold | 8.45, 0.08 mV | 8.31, 0.03 mV | 8.42, 0.08 mV | 8.29, -0.04 mV | 8.37, 0.08 mV | 8.26, -0.10 mV |
+| track_a delay (40 to 70 ns planned) | 50.0 ns | 37.6 ns | 38.6 ns | 63.0 ns | 53.7 ns | 50.4 ns |
+| Differentiator time constant (above 9 us planned) | 15.3 us | 9.30 us | 12.4 us | 12.4 us | 9.30 us | 16.0 us |
+| Lowest bit Q, extracted (at least 40) | 31.6 | 85.5 | 61.7 | 57.0 | 62.4 | 53.4 |
+| Lowest off-drain level (near 0.9 V planned) | 0.030 V | 0.275 V | 0.0003 V | 0.898 V | 0.009 V | 0.525 V |
+| Efficiency at -10 dBm (at least 10%), best code | 11.97%, 2 | 12.73%, 15 | 13.83%, 12 | 10.30%, 4 | 10.45%, 8 | 13.81%, 8 |
+
+Three cases break: the bank's lowest bit Q at slow_hot, its best code there (2, against 4 to 27 for bank_range_nominal),
+and the off-drain bias at sf, slow_hot and slow_cap_low, where the switches leak more than the bias devices supply.
+The track_a delay at fast_cold and sf falls just under its planned 40 ns. All four are listed in signoff/pending.
 
 ## Bench times
 
