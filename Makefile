@@ -38,9 +38,9 @@ build/xschem/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@ || (cat build/xschem/lvs/$*.log; echo "no LVS netlist for $*"; exit 1)
 	@! grep -q well_junction $@ || (echo "well junction left in the LVS netlist of $*"; exit 1)
 
-# Draw the bank layout
+# Draw the layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/tuning_bank.gds
+LAYOUTS := build/layout/tuning_bank.gds build/layout/rectifier.gds
 
 layout: $(LAYOUTS)
 
@@ -50,6 +50,13 @@ build/layout/tuning_bank.gds: layout/tuning_bank.tcl
 	@rm -f $@
 	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/tuning_bank.tcl < /dev/null > build/layout/tuning_bank.log 2>&1
 	@test -s $@ || (cat build/layout/tuning_bank.log; echo "no layout for tuning_bank"; exit 1)
+
+build/layout/rectifier.gds: layout/rectifier.tcl
+	@mkdir -p build/layout
+	@echo "drawing rectifier"
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl < /dev/null > build/layout/rectifier.log 2>&1
+	@test -s $@ || (cat build/layout/rectifier.log; echo "no layout for rectifier"; exit 1)
 
 # Build the d_cosim library
 # vlnggen names its library after the first .v file, so the wrapper is copied under that name.

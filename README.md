@@ -36,7 +36,7 @@ made from that GDS by `$PYTHON_EXE layout/png.py build/layout/tuning_bank.gds do
 
 | Cell | Source | Contents |
 |---|---|---|
-| rectifier | xschem/rectifier.sch | Four Villard stages of 14/0.5 nfet_01v8_lvt diodes in two slices, bodies on the anodes, each but the first in its own p-well in a deep n-well on VSTORE (the well junction and lateral resistance are in the schematic); 1.28 pF MIM coupling capacitors with the top plate on RF, 0.8 pF stage stores, and a three-device shunt limiter on VSTORE. Not drawn yet |
+| rectifier | xschem/rectifier.sch, layout/rectifier.tcl | Four Villard stages of 14/0.5 nfet_01v8_lvt diodes in two slices, bodies on the anodes, each but the first in its own p-well in a deep n-well on VSTORE (the well junction and lateral resistance are in the schematic); 1.28 pF MIM coupling capacitors with the top plate on RF, 0.8 pF stage stores, and a three-device shunt limiter on VSTORE. Drawn in Magic, checked alone; the benches simulate its schematic |
 | tuning_bank | xschem/tuning_bank.sch, layout/tuning_bank.tcl | C1 (50 fF) at RFIN, and five binary bits of an 11 fF MIM unit (2.2 um) at RFREC, each switched to ground by a 3.3 um-per-unit nfet_01v8 with its own input inverter and driver, off drains biased from a mid-rail divider. Drawn in Magic: bits 4 and 3 about the array's centre, switches beside their bits, feed and return on top metal (0.12 ohm). Every bench simulates its extracted netlist |
 | differentiator | xschem/differentiator.sch | 1.4 pF from VSTORE to D, 7.3 Mohm of res_xhigh_po from D to VREF, D reset to VREF while A tracks, 200 fF hold capacitors behind equal transmission gates with half-size dummies |
 | strongarm | xschem/strongarm.sch | StrongARM with an NMOS input pair, NAND SR latch, done gate and output inverters, and an inverter delay before evaluation |
@@ -80,8 +80,18 @@ that LVS must catch), and trotank.toml simulates its extracted netlist in every 
 
 ![Bank layout](doc/tuning_bank_layout.png)
 
-The rectifier is not drawn yet. Its schematic carries each diode's well junction and lateral resistance, marked
-lvs_ignore, and `make lvs` writes the netlist that its layout will be matched against, with every body on its anode.
+The rectifier is drawn by layout/rectifier.tcl: the four coupling capacitors in a row under the rf bus on metal5, the
+diodes below them, each in its own p-well with two 7 um slices between three anode tap strips, one deep n-well a
+column with n-taps on vstore along both long sides of every p-well, and the stage stores on a vss plate below. The
+script's comment table counts 0.21 ohm of feed and return. signoff/rectifier.toml checks it alone against the LVS
+netlist from `make lvs` (every body on its anode, the schematic's well junctions and resistors left out), with row
+rectifier_store on the extracted cell and a planted loss of one column's deep n-well that LVS must catch. The
+harvester's benches still simulate the rectifier's schematic, because Magic's extraction keeps only about a quarter
+of each well junction and none of its lateral resistance (signoff/pending).
+
+![Rectifier layout](doc/rectifier_layout.png)
+
+Both pictures are made by layout/png.py from the GDS files.
 
 ## Results
 

@@ -270,3 +270,24 @@ left the node at 0.74 V with nothing to discharge it, so the store stayed near 1
 pF onto a second shunt's gate, drained by a string of long nfets) held the turn-on peak to 1.79 to 1.90 V but
 floated at low VSTORE. The soft three-device limiter stays in the rectifier, and limiter_clamp and stress_voltage
 stay open.
+
+## Extracted wells carry a quarter of the schematic's junction
+
+The drawn rectifier (layout/rectifier.tcl) gives each body-on-anode diode a p-well of 4.37 by 7.68 um (33.6 um2,
+24.1 um of edge) inside its column's deep n-well, against the schematic's 36.7 um2 and 24.9 um. Magic's tech file
+gives p-well over deep n-well as a linear 0.12 fF/um2 with no edge part, about 4 fF a diode, and the extracted
+netlist has 6.5 to 7.1 fF from each pump and stage node to vstore, wiring over the n-well included. It leaves out the
+junction's leakage and the well's 159 ohm. The schematic's well_junction gives 23 fF at zero bias (0.38 fF/um2 and
+0.37 fF/um). A bench on the extracted rectifier therefore sees lighter wells than the schematic, while its wiring
+adds 11 to 16 fF from each pump node to vss. Magic also extracts 53.5 fF between the plates of a bare 25 by 25 um
+MIM (a test cell of one MIM alone), on top of the device, so every extracted MIM reads about 4% high.
+
+The row on the rectifier alone drives rf from an ideal 0.75 V, 900 MHz sine into 100 kohm and 2 pF, from two
+precharges 0.3 V apart (benches/rectifier.sp):
+
+| Figure | Netlist | tt | ss_cold | ff_hot | Mismatch |
+|---|---|---|---|---|---|
+| store_v | schematic with wells, build/xschem/rectifier.spice | 1.1727 V | 1.0261 V | 1.3387 V | not run |
+| store_v | extracted layout, capacitance only | 1.1506 V | 1.0219 V | 1.2985 V | not run |
+| store_v | extracted layout with resistance | 1.1327 V | not run | not run | not run |
+| spread_mv, the two precharges | extracted layout, capacitance only | 1.41 | 0.45 | 0.56 | |
