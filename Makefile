@@ -44,19 +44,12 @@ LAYOUTS := build/layout/tuning_bank.gds build/layout/rectifier.gds
 
 layout: $(LAYOUTS)
 
-build/layout/tuning_bank.gds: layout/tuning_bank.tcl
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 	@mkdir -p build/layout
-	@echo "drawing tuning_bank"
+	@echo "drawing $*"
 	@rm -f $@
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/tuning_bank.tcl < /dev/null > build/layout/tuning_bank.log 2>&1
-	@test -s $@ || (cat build/layout/tuning_bank.log; echo "no layout for tuning_bank"; exit 1)
-
-build/layout/rectifier.gds: layout/rectifier.tcl
-	@mkdir -p build/layout
-	@echo "drawing rectifier"
-	@rm -f $@
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/rectifier.tcl < /dev/null > build/layout/rectifier.log 2>&1
-	@test -s $@ || (cat build/layout/rectifier.log; echo "no layout for rectifier"; exit 1)
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || (cat build/layout/$*.log; echo "no layout for $*"; exit 1)
 
 # Build the d_cosim library
 # vlnggen names its library after the first .v file, so the wrapper is copied under that name.

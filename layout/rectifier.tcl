@@ -52,22 +52,7 @@ set coupling_y 39.0         ;# coupling MIM south edge
 # counted, but 0.18 ohm from the vss pin to the four store bottoms against
 # 0.048 counted; with Magic's return the whole is 0.34 ohm, still under 0.5.
 
-proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-proc tag {name layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-}
+source layout/drawing.tcl
 
 # Diode drawing frame
 # A diode is drawn in its p-well's frame: u east from the well's west edge,

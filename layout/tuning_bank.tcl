@@ -46,22 +46,7 @@ set source_width 0.7    ;# source between two gates, two contact columns
 set blocks {{4 2 {0 1 2 3}} {2 1 {0 1 2 3}} {3 2 {0 1 2 3}} {1 1 {0 1}} {4 2 {0 1 2 3}}}
 set bit0_row 3
 
-proc grid {v} {return [expr {round($v * 200.0) / 200.0}]}
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-proc tag {name layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-}
+source layout/drawing.tcl
 proc tap {type contact x y} {
     rect $type $x $y [expr {$x + 0.41}] [expr {$y + 0.41}]
     rect $contact [expr {$x + 0.12}] [expr {$y + 0.12}] [expr {$x + 0.29}] [expr {$y + 0.29}]
