@@ -75,7 +75,7 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - serious
      - The coil stays at 80 nH, which the bank range and the efficiency need; RFREC reaches 0.36 V at -20 dBm on the
        schematic.
-     - Open: sensitivity bench, which prints rfrec_v beside vout_v (0.269 V at tt, pending with its analysis).
+     - Open: sensitivity bench, which prints rfrec_v beside vout_v (0.293 V at tt, pending with its analysis).
    * - R9
      - A transient that waits for the store runs past the time limit.
      - serious
@@ -100,7 +100,8 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
        at 6 mV or more. The limit comes from the StrongARM's own 30 samples at tt (bisection bench): the offsets toward
        "fell" ran from 1.37 to 4.71 mV, so a held step must beat 4.71 mV, and 6 mV keeps a quarter of it (about 1.7
        random sigma) above. It is not to be eased.
-     - Row held_step on the loop bench, at every corner and both coil limits; HELD_STEP_RESULT
+     - Row held_step on the loop bench, at every corner and both coil limits; every start that ran gave 9.10 to 23.49 mV (CI run at commit 031f9b3); the bench stops at
+       tt and ss_cold with the coil at 1.2 times (pending with loop_lock).
    * - S2
      - Capacitance-only extraction hides feed resistance that eats the efficiency margin.
      - serious
@@ -128,12 +129,12 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - One sweep of coil, diode, coupling capacitor and bank unit with the wells in (doc/design_notes.md). No point
        holds codes 4 to 27 in all six runs while keeping 10% at ss_cold: the six runs ask for about 26 codes.
      - Open: row bank_range (best codes 0 at ss_cold and 1 at tt with the coil at 1.2 times) and loop_lock, pending.
-       Row bank_range_nominal holds (codes 4 to 14 with the drawn bank).
+       Row bank_range_nominal holds (codes 4 to 13 with the drawn bank).
    * - B3
      - The -20 dBm output needs 63 mV of k V_rfrec - V_d and the first build had 34 mV.
      - serious
      - The sweep weighed the coil and the pump-node load against the range and efficiency, which come first.
-     - Open: row sensitivity, 0.269 V at tt, with four attempts on the corrected method and the bound in
+     - Open: row sensitivity, 0.293 V at tt, with four attempts on the corrected method and the bound in
        doc/design_notes.md.
    * - B4
      - The limiter lets the store reach about 2.4 to 2.5 V at 0 dBm with the load open.
@@ -163,7 +164,7 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - serious
      - The StrongARM's offset comes from a bisection of 16 decisions, the store test is the only simulation in pytest,
        and the bank's layout checks run in their own configuration.
-     - CI_TIME_RESULT
+     - Open: the CI run at commit 031f9b3 took 30 minutes 43 seconds and 219.6 CPU-minutes (README, pending ci_time).
    * - P1
      - The wells and the feed use up the bank-range budget.
      - serious
@@ -183,7 +184,7 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - The rows ask for most of CI's CPU time.
      - serious
      - Bench times are recorded in the README.
-     - CI_TIME_RESULT
+     - Open: 219.6 CPU-minutes against about 190 (README, pending ci_time).
    * - P5
      - The done-clocked flag has no reset.
      - minor

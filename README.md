@@ -19,14 +19,15 @@ hysteretic monitor raises READY once the store has passed 0.80 V.
 
 ## Using it
 
-You need the kit under `PDK_ROOT` (sky130A), ngspice 45, xschem, Verilator, GNU Make, Python 3 with pytest
-(requirements.txt), and `signoff`, the project's sign-off tool. Only the last line `SIGNOFF PASS` of `signoff run` is a
+You need the kit under `PDK_ROOT` (sky130A), ngspice 45, xschem, Verilator, Magic (which draws the two cells), GNU
+Make, Python 3 with pytest and numpy (requirements.txt), and `signoff`, the project's sign-off tool, which runs
+KLayout, Magic and netgen for the drawn cells. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off. A run that ends in `SIGNOFF OPEN` has failures that all stand in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make harvest` | Netlists the leaves, builds the tuner for d_cosim and runs the whole harvester from reset at typical |
-| `make test` | The same build, the pytest tests of the measurement code, then `signoff run` whole on every configuration in signoff/ |
+| `make harvest` | Netlists the leaves, draws the bank and the rectifier, builds the tuner for d_cosim and runs the whole harvester from reset at typical |
+| `make test` | The same build, then `signoff run` whole on every configuration in signoff/, with pytest and the drawn cells' configurations beside the harvester's; their logs are in build/test/ |
 
 `make` alone only builds: the xschem leaves go to build/xschem/ (and their LVS netlists to build/xschem/lvs/), the
 drawn bank to build/layout/ and the tuner library to build/cosim/. The bank's picture doc/tuning_bank_layout.png is
@@ -95,40 +96,47 @@ Both pictures are made by layout/png.py from the GDS files.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; nothing is drawn or extracted yet. The run that made
-each one is named. "Pending" rows are listed, with their reasons, in signoff/pending.
+Every figure below comes from one run of .ci/run in a clean clone with an empty HOME, at commit 031f9b3 (`make test`,
+which runs `signoff run` on signoff/trotank.toml, signoff/tuning_bank.toml and signoff/rectifier.toml). In
+trotank.toml the bank is its extracted layout (capacitance only) and the rectifier and the loop blocks are
+schematics: the rectifier's schematic carries its wells, and its drawn cell is checked alone. "Mismatch" is 30
+fixed-seed samples. Rows that miss stand in signoff/pending with their reasons.
 
-| Row | Limit | Figure | Source | Run |
-|---|---|---|---|---|
-| harvest_typical | at least 10% | 12.46% at tt | schematic | `make test` (`signoff run signoff/trotank.toml`), harvest bench |
-| harvest | at least 10%, every corner | 12.46% at tt, 10.50% at ss_cold, 15.54% at ff_hot | schematic | same |
-| efficiency | at least 10%, every corner | 12.53% at tt (code 12), 10.52% at ss_cold (code 8), 15.58% at ff_hot (code 17) | schematic | same, efficiency bench |
-| sensitivity | at least 0.5 V at tt | 0.307 V at tt (pending) | schematic | same, sensitivity bench |
-| sensitivity_stretch | at least 1.0 V, stretch | 0.307 V | schematic | same |
-| loop_lock | at most 1 code, every corner, lscale 0.8 and 1.2 | 0 codes from every start that ran; no start code at ss_cold 1.2 and for best + 4 at ff_hot 0.8 (pending) | schematic | same, loop bench |
-| loop_model | at most 2 codes | not built (pending) | model | |
-| loop_power | at most 2.0 uW at tt | 1.72 uW | schematic | same, power bench |
-| monitor_trip | 0.74 to 0.86 V, corners and 30 samples | 0.790 to 0.809 V | schematic | same, monitor bench |
-| monitor_hysteresis | 0.08 to 0.16 V, corners and 30 samples | 0.109 to 0.140 V | schematic | same |
-| monitor_startup | at least 20 nA | 41.3 nA at ss_cold, 62.8 nA at ff_hot | schematic | same, startup bench |
-| model_agreement | at most 10% | not built (pending) | model against extracted layout | |
-| logic_bench, logic_reset | 0 | not built (pending) | RTL | |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built (pending) | flow | |
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch | Source |
+|---|---|---|---|---|---|---|
+| harvest_typical | at least 10% | 12.07% | | | not run | schematic rectifier, extracted bank |
+| harvest | at least 10% | 12.07% | 10.24% | 13.82% | not run | same |
+| efficiency | at least 10% | 12.14% (code 8) | 10.51% (code 4) | 13.93% (code 13) | not run | same |
+| sensitivity | at least 0.5 V at tt | 0.293 V (code 8), pending | | | not run | same |
+| sensitivity_stretch | at least 1.0 V, stretch | 0.293 V | | | not run | same |
+| loop_lock | at most 1 code | 0 (lscale 0.8); no start at 1.2 | 0 (0.8); best code 0 at 1.2 | 0 (0.8 and 1.2) | not run | schematic, extracted bank |
+| loop_power | at most 2.0 uW at tt | 1.74 uW | | | not run | schematic |
+| monitor_trip | 0.74 to 0.86 V | 0.790 to 0.810 V | 0.790 to 0.810 V | 0.790 to 0.810 V | the ranges are 30 samples | schematic |
+| monitor_hysteresis | 0.08 to 0.16 V | 0.115 to 0.130 V | 0.106 to 0.121 V | 0.129 to 0.144 V | the ranges are 30 samples | schematic |
+| monitor_startup | at least 20 nA | 49.4 nA | 41.3 nA | 62.8 nA | not run | schematic |
+| loop_model, model_agreement | at most 2 codes, 10% | not built (pending) | | | | model |
+| logic_bench, logic_reset | 0 | not built (pending) | | | | RTL |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built (pending) | | | | flow |
 
-The project's own rows sit beside these in signoff/trotank.toml, from the same run on the schematic.
+The project's own rows sit beside these, from the same run.
 
-| Row | Limit | Figure |
-|---|---|---|
-| bank_range | best code 4 to 27, lscale 0.8 and 1.2 | 22 and 5 at tt, 16 and 3 at ss_cold, 29 and 9 at ff_hot (pending) |
-| bank_range_nominal | best code 4 to 27 | 12 at tt, 8 at ss_cold, 17 at ff_hot |
-| steady_state_drift | at most 10 mV | 0.24 to 0.52 mV |
-| strongarm_offset | 1 to 5 mV over 30 samples at tt | 1.71 to 4.71 mV |
-| strongarm_offset_corners | 1 to 5 mV | 2.84 to 3.59 mV |
-| hold_flat | -1 to 1 mV | -0.11 to 0.04 mV |
-| hold_gain | at least 8 mV for a 10 mV step | 8.16 to 8.43 mV |
-| ready_low_at_072, ready_high_at_090 | 1 | 1 at every corner, 10 us and 1 ms ramps |
-| limiter_clamp | at most 1.9 V on the store, 0 dBm, load open | 2.39 V at tt, 2.27 to 2.50 V over the corners (pending) |
-| stress_voltage | at most 1.95 V across any 1.8 V device, same case | 2.39 V at tt across the limiter's shunt, 2.50 V at ss_cold (pending) |
+| Row | Limit | tt | ss_cold | ff_hot | Mismatch | Source |
+|---|---|---|---|---|---|---|
+| bank_range | best code 4 to 27, lscale 1.2 and 0.8 | 1 and 18, pending | 0 and 12, pending | 5 and 25 | | schematic rectifier, extracted bank |
+| bank_range_nominal | best code 4 to 27 | 8 | 4 | 13 | | same |
+| held_step | at least 6 mV | 9.10 and 17.75 mV (0.8); none at 1.2 | 11.36 and 14.63 mV (0.8); none at 1.2 | 15.28, 12.14 (0.8), 23.49, 21.37 mV (1.2) | not run | schematic, extracted bank |
+| steady_state_drift | at most 10 mV | 0.019 mV | 0.117 mV | 0.016 mV | | same |
+| strongarm_offset | 1 to 5 mV at tt | | | | 1.37 to 4.71 mV | schematic |
+| strongarm_offset_corners | 1 to 5 mV | 3.23 mV | 2.60 mV | 3.33 mV | | schematic |
+| hold_flat | -1 to 1 mV | -0.002 mV | 0.043 mV | -0.114 mV | not run (pending) | schematic |
+| hold_gain | at least 8 mV for 10 mV | 8.33 mV | 8.43 mV | 8.16 mV | not run | schematic |
+| ready_low_at_072, ready_high_at_090 | 1 | 1, 1 | 1, 1 | 1, 1 | not run | schematic; VREF before, with and after VDD, 10 us and 1 ms ramps |
+| limiter_clamp | at most 1.9 V | 2.38 V, pending | best code 0 at 0 dBm, no figure | 2.25 V, pending | | schematic |
+| stress_voltage | at most 1.95 V | 2.38 V (limiter shunt), pending | no figure | 2.25 V, pending | | schematic |
+| bank_bit_q (tuning_bank.toml) | at least 40 | 59.3 | 44.1 | 75.7 | not run | extracted bank, capacitance only |
+| rectifier_store (rectifier.toml) | at least 1.0 V | 1.151 V | 1.022 V | 1.298 V | not run | extracted rectifier, capacitance only |
+
+Both drawn cells pass DRC (KLayout and Magic) and LVS, and each configuration's planted layout fault is caught by LVS.
 
 ## Crossings
 
@@ -157,23 +165,27 @@ The track_a delay at fast_cold and sf falls just under its planned 40 ns. All fo
 
 ## Bench times
 
-Each bench was timed once at tt on one core.
+Each bench was timed once at one corner with `signoff sim signoff/trotank.toml BENCH --corner CORNER`, as CPU time
+on one core a simulation.
 
-| Bench | Time at tt |
+| Bench | CPU time at one corner |
 |---|---|
-| harvest | 12.5 minutes (12 us of the whole circuit) |
-| loop | 22 minutes for each lscale, run side by side (search, two steady states, two 6.5 us runs of the whole circuit) |
-| sensitivity | 7 minutes |
-| efficiency | 2 minutes |
-| strongarm | 1 minute a sample |
-| monitor | 55 seconds a sample |
-| differentiator | 28 seconds |
-| power | 9 seconds |
-| startup | 5 seconds |
-| stress | 3 minutes |
+| harvest | 13.8 minutes at ss_cold (12 us of the whole circuit from reset) |
+| loop | 25.8 minutes at tt with the coil at 0.8 times, 13.8 minutes of wall time with the two starts side by side (search, two steady states, two 6.5 us runs of the whole circuit); a coil limit whose start code falls outside the bank stops after its search |
+| sensitivity | 11.1 minutes at tt |
+| efficiency | 3.7 minutes at tt, 5.8 minutes at ss_cold |
+| stress | 1.7 minutes at tt |
+| strongarm | 3.0 minutes for the 30 samples and the typical run at tt |
+| monitor | 3.3 minutes for the 30 samples at one corner |
+| differentiator | 11 seconds |
+| power | 10 seconds |
+| startup | 7 seconds |
+| tuning_bank.toml, rectifier.toml | 0.3 and 2.3 minutes for the spec checks (signoff's own report) |
+| pytest | about 9 minutes, nearly all of it the store test's four -20 dBm solves |
 
-The loop bench is over the 15 minutes that the plan allows a bench at one corner (R9). The whole `make test`, with
-the three corners, the mismatch samples and the planted fault, took 27 minutes on eight cores.
+The CI run above took 30 minutes 43 seconds on eight cores and 219.6 CPU-minutes (`time .ci/run`), over the plan's
+30 minutes and 190 CPU-minutes; signoff/pending lists it. The loop bench's six runs and the harvest bench's three
+take about 105 and 41 CPU-minutes of it.
 
 ## Documents
 

@@ -248,12 +248,13 @@ Every figure here is the steady state of every DC node at the best code at tt, -
 sensitivity bench's method (two starts 0.3 V apart within 10 mV), on the schematic. The first build's rectifier
 without wells gave 0.280 V at code 13. With the wells in: the first build's 28 um diodes with the short-side well
 taps gave 0.142 V (point base above), 100 nH with 8/0.5 diodes gave 0.318 V (B1, which leaves no code at ss_cold and
-tt with the coil at 1.2 times), and the rectifier as built (G6) gives 0.269 V at code 9. None reaches 0.5 V.
+tt with the coil at 1.2 times), and the rectifier as built (G6) gives 0.289 V at code 9 with the bank's schematic and 0.293 V at code 8 with its
+extracted netlist (the CI run at commit 031f9b3). None reaches 0.5 V.
 
 The bound: at -20 dBm the source's open-circuit amplitude is 63 mV, and the coil's series loss caps the RF at RFREC
 near 0.39 V at 80 nH (0.46 V at 100 nH); the schematic reaches 0.36 V. The output is about 2N (k V_rfrec - V_d) with
-N = 4, so 0.5 V needs k V_rfrec - V_d of at least 63 mV. The built rectifier's 0.269 V means about 34 mV: with k near
-0.93, V_d is near 0.30 V at the stage current of 27 nA, the wells' loss included. Lowering V_d by 30 mV takes about
+N = 4, so 0.5 V needs k V_rfrec - V_d of at least 63 mV. The built rectifier's 0.293 V means about 37 mV: with k near
+0.93, V_d is near 0.30 V at the stage current of 29 nA, the wells' loss included. Lowering V_d by 30 mV takes about
 2.5 times the diode width (n V_T ln of the width ratio), whose wells then cost the bank range, and a longer coil
 raises V_rfrec by up to 30% and costs the bank range too (B1). The row stays open.
 
