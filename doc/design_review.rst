@@ -86,7 +86,7 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - serious
      - Both holds are taken with the comparator in reset. The comparator starts evaluating only after an inverter
        delay inside its own cell, once the B switch is off.
-     - Row hold_flat.
+     - Rows hold_flat at the corners and hold_flat_mismatch over 30 samples at tt (-0.30 to 0.56 mV).
    * - R11
      - The comparator's ready and the monitor's ready fight on one net.
      - minor
@@ -100,7 +100,7 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
        at 6 mV or more. The limit comes from the StrongARM's own 30 samples at tt (bisection bench): the offsets toward
        "fell" ran from 1.37 to 4.71 mV, so a held step must beat 4.71 mV, and 6 mV keeps a quarter of it (about 1.7
        random sigma) above. It is not to be eased.
-     - Row held_step on the loop bench, at every corner and both coil limits; every start that ran gave 9.10 to 23.49 mV (CI run at commit 031f9b3); the bench stops at
+     - Row held_step on the loop bench, at every corner and both coil limits; every start that ran gave 9.10 to 23.49 mV (CI run at commit 218e8a2); the bench stops at
        tt and ss_cold with the coil at 1.2 times (pending with loop_lock).
    * - S2
      - Capacitance-only extraction hides feed resistance that eats the efficiency margin.
@@ -164,7 +164,7 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - serious
      - The StrongARM's offset comes from a bisection of 16 decisions, the store test is the only simulation in pytest,
        and the bank's layout checks run in their own configuration.
-     - Open: the CI run at commit 031f9b3 took 30 minutes 43 seconds and 219.6 CPU-minutes (README, pending ci_time).
+     - Open: the CI run at commit 218e8a2 took 30 minutes 20 seconds and 217.8 CPU-minutes (README, pending ci_time).
    * - P1
      - The wells and the feed use up the bank-range budget.
      - serious
@@ -184,7 +184,7 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - The rows ask for most of CI's CPU time.
      - serious
      - Bench times are recorded in the README.
-     - Open: 219.6 CPU-minutes against about 190 (README, pending ci_time).
+     - Open: 217.8 CPU-minutes against about 190 (README, pending ci_time).
    * - P5
      - The done-clocked flag has no reset.
      - minor

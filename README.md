@@ -96,7 +96,7 @@ Both pictures are made by layout/png.py from the GDS files.
 
 ## Results
 
-Every figure below comes from one run of .ci/run in a clean clone with an empty HOME, at commit 031f9b3 (`make test`,
+Every figure below comes from one run of .ci/run in a clean clone with an empty HOME, at commit 218e8a2 (`make test`,
 which runs `signoff run` on signoff/trotank.toml, signoff/tuning_bank.toml and signoff/rectifier.toml). In
 trotank.toml the bank is its extracted layout (capacitance only) and the rectifier and the loop blocks are
 schematics: the rectifier's schematic carries its wells, and its drawn cell is checked alone. "Mismatch" is 30
@@ -128,8 +128,9 @@ The project's own rows sit beside these, from the same run.
 | steady_state_drift | at most 10 mV | 0.019 mV | 0.117 mV | 0.016 mV | | same |
 | strongarm_offset | 1 to 5 mV at tt | | | | 1.37 to 4.71 mV | schematic |
 | strongarm_offset_corners | 1 to 5 mV | 3.23 mV | 2.60 mV | 3.33 mV | | schematic |
-| hold_flat | -1 to 1 mV | -0.002 mV | 0.043 mV | -0.114 mV | not run (pending) | schematic |
-| hold_gain | at least 8 mV for 10 mV | 8.33 mV | 8.43 mV | 8.16 mV | not run | schematic |
+| hold_flat | -1 to 1 mV | -0.002 mV | 0.043 mV | -0.114 mV | | schematic |
+| hold_gain | at least 8 mV for 10 mV | 8.33 mV | 8.43 mV | 8.16 mV | | schematic |
+| hold_flat_mismatch, hold_gain_mismatch | -1 to 1 mV; at least 8 mV | | | | -0.30 to 0.56 mV; 8.02 to 8.89 mV | schematic |
 | ready_low_at_072, ready_high_at_090 | 1 | 1, 1 | 1, 1 | 1, 1 | not run | schematic; VREF before, with and after VDD, 10 us and 1 ms ramps |
 | limiter_clamp | at most 1.9 V | 2.38 V, pending | best code 0 at 0 dBm, no figure | 2.25 V, pending | | schematic |
 | stress_voltage | at most 1.95 V | 2.38 V (limiter shunt), pending | no figure | 2.25 V, pending | | schematic |
@@ -177,13 +178,13 @@ on one core a simulation.
 | stress | 1.7 minutes at tt |
 | strongarm | 3.0 minutes for the 30 samples and the typical run at tt |
 | monitor | 3.3 minutes for the 30 samples at one corner |
-| differentiator | 11 seconds |
+| differentiator | 11 seconds, and 4.9 minutes for the 30 samples at tt |
 | power | 10 seconds |
 | startup | 7 seconds |
 | tuning_bank.toml, rectifier.toml | 0.3 and 2.3 minutes for the spec checks (signoff's own report) |
 | pytest | about 9 minutes, nearly all of it the store test's four -20 dBm solves |
 
-The CI run above took 30 minutes 43 seconds on eight cores and 219.6 CPU-minutes (`time .ci/run`), over the plan's
+The CI run above took 30 minutes 20 seconds on eight cores and 217.8 CPU-minutes (`time .ci/run`), over the plan's
 30 minutes and 190 CPU-minutes; signoff/pending lists it. The loop bench's six runs and the harvest bench's three
 take about 105 and 41 CPU-minutes of it.
 

@@ -249,7 +249,7 @@ sensitivity bench's method (two starts 0.3 V apart within 10 mV), on the schemat
 without wells gave 0.280 V at code 13. With the wells in: the first build's 28 um diodes with the short-side well
 taps gave 0.142 V (point base above), 100 nH with 8/0.5 diodes gave 0.318 V (B1, which leaves no code at ss_cold and
 tt with the coil at 1.2 times), and the rectifier as built (G6) gives 0.289 V at code 9 with the bank's schematic and 0.293 V at code 8 with its
-extracted netlist (the CI run at commit 031f9b3). None reaches 0.5 V.
+extracted netlist (the CI run at commit 218e8a2). None reaches 0.5 V.
 
 The bound: at -20 dBm the source's open-circuit amplitude is 63 mV, and the coil's series loss caps the RF at RFREC
 near 0.39 V at 80 nH (0.46 V at 100 nH); the schematic reaches 0.36 V. The output is about 2N (k V_rfrec - V_d) with
