@@ -57,9 +57,9 @@ def solve(currents, start, tolerance=5e-4, largest_step=0.15, difference=4e-3, l
     starts from `start` with a Jacobian of grouped differences, updates it by
     Broyden's rule after each step and takes a new one when a step fails to
     halve the currents. A step of more than HALVING_VOLTS that raises the
-    currents is halved until they fall, and a new Jacobian follows it. Every node's current must fall as its
-    own level rises.
-    Returns the levels and the size of the last step.
+    currents is halved until they fall, and a new Jacobian follows it. Every
+    node's current must fall as its own level rises. Returns the levels and
+    the size of the last step.
     """
     levels = np.array(start, dtype=float)
     base = checked(currents, levels)
@@ -75,8 +75,8 @@ def solve(currents, start, tolerance=5e-4, largest_step=0.15, difference=4e-3, l
         damped = largest > largest_step
         if damped:
             step *= largest_step / largest
-        # Halve a step that raises the currents, since a steep clamp makes Newton overshoot
         moved = min(largest, largest_step)
+        # Halve a step that raises the currents, since a steep clamp makes Newton overshoot
         trial = checked(currents, levels + step)
         halvings = 0
         while np.linalg.norm(trial) > np.linalg.norm(base) and moved > HALVING_VOLTS and halvings < HALVINGS:
@@ -85,7 +85,6 @@ def solve(currents, start, tolerance=5e-4, largest_step=0.15, difference=4e-3, l
             halvings += 1
             trial = checked(currents, levels + step)
         if halvings:
-            damped = True
             report(f"  step {iteration + 1} halved {halvings} times")
         levels = levels + step
         current = trial

@@ -104,7 +104,7 @@ save v(vstore) v(b0) v(b1) v(b2) v(b3) v(b4) v(xtop.held_a) v(xtop.held_b)
 tran 20p {stop}n 0 20p
 let code = (v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4)) / {vdd}
 let held = 1000 * (v(xtop.held_b) - v(xtop.held_a))
-meas tran first find code at={FIRST_EDGE_NS + 200}n
+meas tran first find code at={FIRST_EDGE_NS + CODE_AFTER_NS}n
 meas tran final find code at={sample}n
 meas tran vout avg v(vstore) from={sample - PERIOD_NS}n to={sample}n
 echo "loaded_code = $&first"
