@@ -292,3 +292,23 @@ precharges 0.3 V apart (benches/rectifier.sp):
 | store_v | extracted layout, capacitance only | 1.1506 V | 1.0219 V | 1.2985 V | not run |
 | store_v | extracted layout with resistance | 1.1327 V | not run | not run | not run |
 | spread_mv, the two precharges | extracted layout, capacitance only | 1.41 | 0.45 | 0.56 | |
+
+## Bank layout: bias device, stale layout, contact resistance, off drains
+
+Four failures met while drawing the bank. At a 3.0 um unit LVS failed because bit 0's bias device did not follow
+bit 0's metal2 drop to its switch; the script now places it at the drop. A script that stopped halfway left the
+previous GDS in place, so `make` still passed; the layout rule now deletes the GDS before it draws. One extraction
+with resistance (outside CI) put 6.0 ohm on bit 4 and 32.7 ohm on bit 0, nearly all of it in the switches' diffusion
+contacts (185 ohm a contact in the kit's Magic file), and the lowest bit Q fell from 44.1 to 34.6 at ss_cold; two
+contact columns on each source lowered bit 4's part by about 0.8 ohm, and the drains still have one, so this stays
+open. The off drains do not sit near VDD/2: the 0.42 um bias device, off with its gate on the mid-rail, supplies less
+than the wide switches leak, so bit 4's drain sits at 0.19 V at tt on the schematic and at 0.0003 to 0.03 V at sf,
+slow_cap_low and slow_hot (make crossings). This stays open in signoff/pending.
+
+## Rectifier sheet netlisting
+
+Three things broke while the rectifier's sheet gained its wells. Without spice_primitive=true the well junction's
+symbol made xschem write an empty `.subckt well_junction` into the netlist, which hid the model; the symbol now has
+it. xschem's lvs_ignore would not short two named nets, so the well labels are marked lvs_ignore=open as well and the
+LVS netlist puts every body on its anode. netgen could not resolve the sheet's size parameters inside the subcircuit,
+so the `.param` block is written ahead of the `.subckt` line.
