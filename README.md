@@ -186,7 +186,8 @@ on one core a simulation.
 
 The CI run above took 30 minutes 20 seconds on eight cores and 217.8 CPU-minutes (`time .ci/run`), over the plan's
 30 minutes and 190 CPU-minutes; signoff/pending lists it. The loop bench's six runs and the harvest bench's three
-take about 105 and 41 CPU-minutes of it.
+take about 105 and 41 CPU-minutes of it, against the plan's 105 for all whole-circuit runs; the searches and
+steady states take about 35 of their 30 and the mismatch runs about 18 of their 15.
 
 ## Documents
 
