@@ -184,8 +184,9 @@ on one core a simulation.
 | tuning_bank.toml, rectifier.toml | 0.3 and 2.3 minutes for the spec checks (signoff's own report) |
 | pytest | about 9 minutes, nearly all of it the store test's four -20 dBm solves |
 
-The CI run above took 30 minutes 20 seconds on eight cores and 217.8 CPU-minutes (`time .ci/run`), over the plan's
-30 minutes and 190 CPU-minutes; signoff/pending lists it. The loop bench's six runs and the harvest bench's three
+The CI run above took 30 minutes 20 seconds on eight cores and 217.8 CPU-minutes (`time .ci/run`), and a later one
+at commit 781abb6, with the same figures, 29 minutes 5 seconds and 207.1 CPU-minutes: at the plan's 30 minutes and
+over its 190 CPU-minutes; signoff/pending lists it. The loop bench's six runs and the harvest bench's three
 take about 105 and 41 CPU-minutes of it, against the plan's 105 for all whole-circuit runs; the searches and
 steady states take about 35 of their 30 and the mismatch runs about 18 of their 15.
 
