@@ -100,11 +100,13 @@ echo "c_on_ff = $&c_on"
 echo "c1_ff = $&c1"
 
 * Each bit from its own copy against code 0.
+* The off Q is the loss of an off bit at rfrec; it counts in the bank's loss beside the on Q.
 * The unit capacitors of a bit are the same in both copies, so with a = v(bottom) / v(rfrec)
 * the bit's admittance is y_unit (1 - a), and y_unit = (y_bit - y0) / (a_off - a_on).
 let sum_on = 0
 let sum_off = 0
 let q_worst = sentinel
+let off_q_worst = sentinel
 let ratio_worst = sentinel
 let valid = 1
 foreach bit 0 1 2 3 4
@@ -131,6 +133,11 @@ foreach bit 0 1 2 3 4
     echo "bit{$bit}_on_ff = $&bit_on"
     echo "bit{$bit}_off_ff = $&bit_off"
     echo "bit{$bit}_q = $&bit_q"
+    let bit_off_q = imag(y_off) / real(y_off)
+    echo "bit{$bit}_off_q = $&bit_off_q"
+    if bit_off_q > 0 & bit_off_q < off_q_worst
+      let off_q_worst = bit_off_q
+    end
     let sum_on = sum_on + bit_on
     let sum_off = sum_off + bit_off
     if bit_q < q_worst
@@ -152,6 +159,7 @@ if valid > 0.5 & q_worst < 1e29
   echo "bank_ratio = $&bank_ratio"
   echo "bit_ratio_min = $&ratio_worst"
   echo "bank_q = $&q_worst"
+  echo "bank_off_q = $&off_q_worst"
   echo "bank_step_ff = $&step"
 else
   echo "tuning_bank: no bank figures"

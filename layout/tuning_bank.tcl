@@ -53,10 +53,12 @@ proc tap {type contact x y} {
     rect li [expr {$x + 0.04}] [expr {$y + 0.12}] [expr {$x + 0.37}] [expr {$y + 0.29}]
     rect mcon [expr {$x + 0.12}] [expr {$y + 0.12}] [expr {$x + 0.29}] [expr {$y + 0.29}]
 }
-# One small transistor: source at x, gate at x + 0.33, drain at x + 0.48
-proc device {diff contact x y width} {
-    rect $diff $x $y [expr {$x + 0.81}] [expr {$y + $width}]
-    foreach sx [list $x [expr {$x + 0.48}]] {
+# One small transistor: source at x, gate at x + 0.33, drain at x + 0.48,
+# further fingers every 0.48 um
+proc device {diff contact x y width {fingers 1}} {
+    rect $diff $x $y [expr {$x + 0.33 + 0.48 * $fingers}] [expr {$y + $width}]
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set sx [expr {$x + 0.48 * $i}]
         rect $contact [expr {$sx + 0.08}] [expr {$y + 0.06}] [expr {$sx + 0.25}] [expr {$y + $width - 0.06}]
     }
 }
@@ -66,7 +68,7 @@ cellname rename (UNNAMED) tuning_bank
 load tuning_bank
 
 # Floorplan, south to north
-# Drivers, gate straps and ground, switches, bias, array, bus, C1
+# Drivers, gate straps and ground, switches, clamps, array, bus, C1
 set driver_top 5.4
 set strap_bottom [expr {$driver_top + 0.3}]
 set switch_y [expr {$strap_bottom + 2.5}]
@@ -260,8 +262,9 @@ foreach tx $ties {
 set west_tie [expr {round([lindex $ties 0] * 100) / 100.0 + 0.07}]
 
 # Bit drivers
-# Input inverter, then switch driver, each pair near its switch.
-set sizes {{0.42 0.84 0.42 0.84} {0.42 0.84 0.42 0.84} {0.42 0.84 0.42 0.84} {0.42 0.84 1.0 2.0} {0.42 0.84 1.0 2.0}}
+# Input inverter, then switch driver, each pair near its switch. The
+# pull-down grows with the switch in 1 um fingers, since it sets the off Q.
+set sizes {{0.42 0.84 0.42 0.84 1} {0.42 0.84 0.42 0.84 1} {0.42 0.84 1.0 0.84 1} {0.42 0.84 1.0 2.0 2} {0.42 0.84 1.0 2.0 4}}
 set driver_x [list [expr {$mixed_x1 + 1.5}] [expr {$mixed_x1 - 1.5}]]
 foreach bit {2 3 4} {lappend driver_x [expr {[lindex $gate_pads($bit) 0] - 1.0}]}
 set pmos_y 0.8
@@ -274,17 +277,35 @@ for {set x 10.0} {$x + 0.26 < $cell_east - 0.2} {set x [expr {$x + 0.6}]} {
     rect via1 $x [expr {$vss_rail + 0.12}] [expr {$x + 0.26}] [expr {$vss_rail + 0.38}]
 }
 set track [expr {$strap_bottom + 0.1}]
+
+# Select columns
+# Each bit's select climbs on metal1 in the gap west of its switch.
+set m1_edges {}
+foreach e $switch_edges {lappend m1_edges [expr {[lindex $e 1] - 0.22}]}
+foreach tx $ties {lappend m1_edges [expr {round($tx * 100) / 100.0 + 0.33}]}
+set select_x {}
+for {set bit 0} {$bit < 5} {incr bit} {
+    set right [expr {[lindex $switches [lsearch -index 0 $switches $bit] 2] + 0.22}]
+    set left [tcl::mathfunc::max {*}[lmap e $m1_edges {expr {$e < $right ? $e : 0}}]]
+    if {$right - $left < 0.45} {
+        puts "tuning_bank: no room for the select of bit $bit west of its switch; no layout written"
+        quit -noprompt
+    }
+    lappend select_x [expr {round(($left + $right) * 100) / 200.0}]
+}
+set select_y [expr {$track + 0.6}]
+set clamp_y [expr {$switch_top + 0.23}]
 set pad_y1 [expr {$switch_y - 0.37}]
 set pad_y2 [expr {$switch_y - 0.2}]
 
 for {set bit 0} {$bit < 5} {incr bit} {
     set xd [lindex $driver_x $bit]
-    lassign [lindex $sizes $bit] input_n input_p driver_n driver_p
+    lassign [lindex $sizes $bit] input_n input_p driver_n driver_p fingers
 
     device pdiff pdiffc $xd $pmos_y $input_p
     device ndiff ndiffc $xd $nmos_y $input_n
     device pdiff pdiffc [expr {$xd + 1.3}] $pmos_y $driver_p
-    device ndiff ndiffc [expr {$xd + 1.3}] $nmos_y $driver_n
+    device ndiff ndiffc [expr {$xd + 1.3}] $nmos_y $driver_n $fingers
     foreach gx [list [expr {$xd + 0.33}] [expr {$xd + 1.63}]] wn [list $input_n $driver_n] {
         rect poly $gx [expr {$pmos_y - 0.13}] [expr {$gx + 0.15}] [expr {$nmos_y + $wn + 0.13}]
     }
@@ -296,6 +317,22 @@ for {set bit 0} {$bit < 5} {incr bit} {
         rect li [expr {$sx + 0.05}] [expr {$nmos_y - 0.02}] [expr {$sx + 0.28}] [expr {$vss_rail + 0.4}]
         rect mcon [expr {$sx + 0.08}] [expr {$vss_rail + 0.165}] [expr {$sx + 0.25}] [expr {$vss_rail + 0.335}]
     }
+
+    # Pull-down fingers
+    # Sources to the rail, drains joined on li under the device
+    for {set f 1} {$f < $fingers} {incr f} {
+        set gx [expr {$xd + 1.63 + 0.48 * $f}]
+        rect poly $gx 3.0 [expr {$gx + 0.15}] [expr {$nmos_y + $driver_n + 0.13}]
+        set cx [expr {$gx + 0.15}]
+        if {$f % 2} {
+            rect li [expr {$cx + 0.05}] [expr {$nmos_y - 0.02}] [expr {$cx + 0.28}] [expr {$vss_rail + 0.4}]
+            rect mcon [expr {$cx + 0.08}] [expr {$vss_rail + 0.165}] [expr {$cx + 0.25}] [expr {$vss_rail + 0.335}]
+        } else {
+            rect li [expr {$cx + 0.05}] 3.08 [expr {$cx + 0.28}] [expr {$nmos_y + $driver_n + 0.02}]
+            rect li [expr {$xd + 1.83}] 3.08 [expr {$cx + 0.28}] 3.25
+        }
+    }
+    rect poly [expr {$xd + 1.63}] 3.0 [expr {$xd + 1.78 + 0.48 * ($fingers - 1)}] 3.33
 
     # Select to driver gate
     rect li [expr {$xd + 0.53}] [expr {$pmos_y - 0.02}] [expr {$xd + 0.76}] [expr {$nmos_y + $input_n + 0.02}]
@@ -338,26 +375,40 @@ for {set bit 0} {$bit < 5} {incr bit} {
         rect m1 [expr {[lindex $gate_pads(4) 0] - 0.2}] $track [expr {[lindex $gate_pads(4) end] + 0.2}] [expr {$track + 0.3}]
         tag gate4 m1 [expr {[lindex $gate_pads(4) 0] - 0.2}] $track [expr {[lindex $gate_pads(4) 0] + 0.2}] [expr {$track + 0.3}]
     }
+
+    # Select up to the clamp row
+    set sx [expr {$xd + 0.5}]
+    set c [lindex $select_x $bit]
+    rect li $sx [expr {$nmos_y + $input_n - 0.1}] [expr {$sx + 0.17}] [expr {$select_y + 0.2}]
+    rect li [expr {min($c - 0.13, $sx)}] [expr {$select_y - 0.03}] [expr {max($c + 0.13, $sx + 0.17)}] [expr {$select_y + 0.2}]
+    rect m1 [expr {$c - 0.085}] $select_y [expr {$c + 0.085}] $clamp_y
+    foreach y [list $select_y $clamp_y] {
+        rect mcon [expr {$c - 0.085}] $y [expr {$c + 0.085}] [expr {$y + 0.17}]
+        rect m1 [expr {$c - 0.13}] [expr {$y - 0.06}] [expr {$c + 0.13}] [expr {$y + 0.23}]
+    }
 }
 
-# Off-drain bias devices
-# Bit 0 shares the well tie of bit 1, and its drain lands on the bit 0 drop.
-set bias_west 0.5
-set bias_east [expr {$mixed_x2 + 1.0}]
-rect nwell $bias_west $bias_y $bias_east [expr {$bias_y + 0.88}]
-rect li $bias_west [expr {$bias_y - 0.12}] $bias_east [expr {$bias_y + 0.05}]
-tag middle li $bias_west [expr {$bias_y - 0.12}] [expr {$bias_west + 0.4}] [expr {$bias_y + 0.05}]
+# Trough clamps
+# One nfet a bit from select to the bottom plate, gate on middle. Bit 0's
+# drain lands on the bit 0 drop.
+set middle_y [expr {$bias_y + 1.78}]
 set py [expr {$bias_y + 0.28}]
-set bias_x [list [expr {$drop - 0.645}] [expr {$mixed_x1 + 0.55}]]
-foreach bit {2 3 4} {lappend bias_x [expr {[lindex $block_x [lsearch -index 0 $blocks $bit] 0] + 0.75}]}
+set clamp_x [list [expr {$drop - 0.645}] [expr {$mixed_x1 + 0.55}]]
+foreach bit {2 3 4} {lappend clamp_x [expr {[lindex $block_x [lsearch -index 0 $blocks $bit] 0] + 0.75}]}
+rect li 0.5 $middle_y [expr {[lindex $clamp_x 0] + 0.23}] [expr {$middle_y + 0.17}]
+tag middle li 0.5 $middle_y 0.9 [expr {$middle_y + 0.17}]
 for {set bit 0} {$bit < 5} {incr bit} {
-    set xm [lindex $bias_x $bit]
-    device pdiff pdiffc $xm $py 0.42
+    set xm [lindex $clamp_x $bit]
+    device ndiff ndiffc $xm $py 0.42
     rect poly [expr {$xm + 0.33}] [expr {$py - 0.13}] [expr {$xm + 0.48}] [expr {$bias_y + 1.25}]
     rect poly [expr {$xm - 0.1}] [expr {$bias_y + 0.92}] [expr {$xm + 0.48}] [expr {$bias_y + 1.25}]
     rect pc [expr {$xm - 0.02}] [expr {$bias_y + 1.0}] [expr {$xm + 0.15}] [expr {$bias_y + 1.17}]
-    rect li [expr {$xm - 0.1}] [expr {$bias_y + 1.0}] [expr {$xm + 0.23}] [expr {$bias_y + 1.17}]
-    rect li [expr {$xm + 0.05}] [expr {$bias_y - 0.12}] [expr {$xm + 0.28}] [expr {$bias_y + 1.17}]
+    rect li [expr {$xm - 0.1}] [expr {$bias_y + 1.0}] [expr {$xm + 0.23}] [expr {$middle_y + 0.17}]
+
+    # Source from the select column
+    set c [lindex $select_x $bit]
+    rect li [expr {$c - 0.13}] [expr {$clamp_y - 0.03}] [expr {$xm + 0.28}] [expr {$clamp_y + 0.2}]
+    rect li [expr {$xm + 0.05}] [expr {$clamp_y - 0.03}] [expr {$xm + 0.28}] [expr {$py + 0.44}]
 
     # Drain to bottom plate
     rect li [expr {$xm + 0.53}] [expr {$py - 0.02}] [expr {$xm + 0.76}] [expr {$bias_y + 1.6}]
@@ -367,9 +418,6 @@ for {set bit 0} {$bit < 5} {incr bit} {
     rect m2 [expr {$xm + 0.505}] [expr {$bias_y + 1.2}] [expr {$xm + 0.785}] [expr {$bias_y + 1.57}]
     if {$bit != 0} {
         rect via2 [expr {$xm + 0.505}] [expr {$bias_y + 1.245}] [expr {$xm + 0.785}] [expr {$bias_y + 1.525}]
-        rect nsubdiff [expr {$xm - 0.75}] $py [expr {$xm - 0.34}] [expr {$py + 0.41}]
-        rect nsc [expr {$xm - 0.63}] [expr {$py + 0.12}] [expr {$xm - 0.46}] [expr {$py + 0.29}]
-        rect li [expr {$xm - 0.67}] [expr {$bias_y - 0.12}] [expr {$xm - 0.42}] [expr {$py + 0.37}]
     }
 }
 
@@ -389,8 +437,8 @@ set sx [expr {$mx + 0.33 + $long}]
 rect li [expr {$sx + 0.05}] 0.1 [expr {$sx + 0.28}] [expr {$pmos_y + 0.44}]
 rect mcon [expr {$sx + 0.08}] 0.165 [expr {$sx + 0.25}] 0.335
 rect mcon [expr {$mx + 0.08}] 1.0 [expr {$mx + 0.25}] 1.17
-rect m1 [expr {$mx + 0.035}] 0.94 [expr {$mx + 0.295}] [expr {$bias_y + 0.11}]
-rect mcon [expr {$mx + 0.08}] [expr {$bias_y - 0.12}] [expr {$mx + 0.25}] [expr {$bias_y + 0.05}]
+rect m1 [expr {$mx + 0.035}] 0.94 [expr {$mx + 0.295}] [expr {$middle_y + 0.23}]
+rect mcon [expr {$mx + 0.08}] $middle_y [expr {$mx + 0.25}] [expr {$middle_y + 0.17}]
 tap nsubdiff nsc 0.7 0.045
 
 set my [expr {$bias_y + 0.28}]
@@ -400,12 +448,18 @@ rect poly [expr {0.9 + $long}] [expr {$my + 0.55}] [expr {0.9 + 0.33 + $long}] [
 foreach sx [list 0.9 [expr {0.9 + 0.33 + $long}]] {
     rect pdiffc [expr {$sx + 0.08}] [expr {$my + 0.06}] [expr {$sx + 0.25}] [expr {$my + 0.36}]
 }
-rect li 0.95 [expr {$bias_y - 0.12}] 1.18 [expr {$my + 0.44}]
+rect li 0.95 [expr {$my - 0.02}] 1.18 [expr {$middle_y + 0.17}]
 set sx [expr {0.9 + 0.33 + $long}]
 rect pc [expr {0.9 + $long + 0.08}] [expr {$bias_y + 1.0}] [expr {0.9 + $long + 0.25}] [expr {$bias_y + 1.17}]
 rect li [expr {0.9 + $long}] [expr {$bias_y + 1.0}] [expr {$sx + 0.28}] [expr {$bias_y + 1.17}]
 rect li [expr {$sx + 0.05}] [expr {$my - 0.02}] [expr {$sx + 0.28}] [expr {$bias_y + 1.6}]
 rect mcon [expr {$sx + 0.08}] [expr {$bias_y + 1.3}] [expr {$sx + 0.25}] [expr {$bias_y + 1.47}]
+
+# Mid-rail well and its tie
+rect nwell 0.5 $bias_y [expr {$sx + 1.27}] [expr {$bias_y + 0.88}]
+rect nsubdiff [expr {$sx + 0.63}] $my [expr {$sx + 1.04}] [expr {$my + 0.41}]
+rect nsc [expr {$sx + 0.75}] [expr {$my + 0.12}] [expr {$sx + 0.92}] [expr {$my + 0.29}]
+rect li [expr {$sx + 0.67}] [expr {$my + 0.04}] [expr {$sx + 1.0}] [expr {$middle_y + 0.17}]
 
 # Divider to ground tie
 rect m1 [expr {$sx + 0.035}] [expr {$bias_y + 1.22}] [expr {$west_tie + 0.26}] [expr {$bias_y + 1.55}]

@@ -100,8 +100,6 @@ C {devices/lab_pin.sym} 440 0 3 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 470 50 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 440 200 1 0 {name=l13 lab=vss}
 C {devices/lab_pin.sym} 470 150 0 1 {name=l14 lab=vss}
-T {driver, minimum:} 290 210 0 0 0.22 0.22 {}
-T {edge under 0.5 ns} 290 230 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 540 100 0 0 {name=l15 sig_type=std_logic lab=gate0}
 C {sky130_fd_pr/nfet_01v8.sym} 820 100 0 0 {name=MS0
 L=0.15
@@ -117,20 +115,6 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 1 0 {name=l16 lab=vss}
 T {3.3 um, 3.3 um a unit:} 950 80 0 0 0.22 0.22 {}
 T {bit Q 58 at tt, 43 at ss_cold} 950 100 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 -10 0 0 {name=MB0
-L=0.15
-W=0.42
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-T {MB minimum, for least drain} 740 -130 0 0 0.22 0.22 {}
-T {capacitance: leaks the} 740 -110 0 0 0.22 0.22 {}
-T {off drain toward middle} 740 -90 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 900 30 0 0 {name=l17 sig_type=std_logic lab=bottom0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CB0_0 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 T {1 x 2.2 um square,} 1940 -30 0 0 0.22 0.22 {}
@@ -190,8 +174,6 @@ C {devices/lab_pin.sym} 440 380 3 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 470 430 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 440 580 1 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 470 530 0 1 {name=l26 lab=vss}
-T {driver, minimum:} 290 590 0 0 0.22 0.22 {}
-T {edge under 0.5 ns} 290 610 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 540 480 0 0 {name=l27 sig_type=std_logic lab=gate1}
 C {sky130_fd_pr/nfet_01v8.sym} 820 480 0 0 {name=MS1
 L=0.15
@@ -207,20 +189,6 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 840 550 1 0 {name=l28 lab=vss}
 T {6.6 um, 3.3 um a unit:} 950 460 0 0 0.22 0.22 {}
 T {bit Q 58 at tt, 43 at ss_cold} 950 480 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 370 0 0 {name=MB1
-L=0.15
-W=0.42
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-T {MB minimum, for least drain} 740 250 0 0 0.22 0.22 {}
-T {capacitance: leaks the} 740 270 0 0 0.22 0.22 {}
-T {off drain toward middle} 740 290 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 900 410 0 0 {name=l29 sig_type=std_logic lab=bottom1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 380 0 0 {name=CB1_0 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 380 0 0 {name=CB1_1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
@@ -268,7 +236,7 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 910 0 0 {name=MDN2
 L=0.15
-W=0.42
+W=1.0
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -281,8 +249,6 @@ C {devices/lab_pin.sym} 440 760 3 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 470 810 0 1 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 440 960 1 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 470 910 0 1 {name=l38 lab=vss}
-T {driver, minimum:} 290 970 0 0 0.22 0.22 {}
-T {edge under 0.5 ns} 290 990 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 540 860 0 0 {name=l39 sig_type=std_logic lab=gate2}
 C {sky130_fd_pr/nfet_01v8.sym} 820 860 0 0 {name=MS2
 L=0.15
@@ -298,20 +264,6 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 840 930 1 0 {name=l40 lab=vss}
 T {13.2 um, 3.3 um a unit:} 950 840 0 0 0.22 0.22 {}
 T {bit Q 58 at tt, 43 at ss_cold} 950 860 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 750 0 0 {name=MB2
-L=0.15
-W=0.42
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-T {MB minimum, for least drain} 740 630 0 0 0.22 0.22 {}
-T {capacitance: leaks the} 740 650 0 0 0.22 0.22 {}
-T {off drain toward middle} 740 670 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 900 790 0 0 {name=l41 sig_type=std_logic lab=bottom2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 760 0 0 {name=CB2_0 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 760 0 0 {name=CB2_1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
@@ -361,8 +313,8 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1290 0 0 {name=MDN3
 L=0.15
-W=1.0
-nf=1
+W=2.0
+nf=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -374,8 +326,6 @@ C {devices/lab_pin.sym} 440 1140 3 0 {name=l47 lab=vdd}
 C {devices/lab_pin.sym} 470 1190 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 440 1340 1 0 {name=l49 lab=vss}
 C {devices/lab_pin.sym} 470 1290 0 1 {name=l50 lab=vss}
-T {driver 1.0/2.0: edge under} 290 1350 0 0 0.22 0.22 {}
-T {1 ns into the 26 um gate} 290 1370 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 540 1240 0 0 {name=l51 sig_type=std_logic lab=gate3}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1240 0 0 {name=MS3
 L=0.15
@@ -391,20 +341,6 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 840 1310 1 0 {name=l52 lab=vss}
 T {26.4 um, 3.3 um a unit:} 950 1220 0 0 0.22 0.22 {}
 T {bit Q 58 at tt, 43 at ss_cold} 950 1240 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1130 0 0 {name=MB3
-L=0.15
-W=0.42
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-T {MB minimum, for least drain} 740 1010 0 0 0.22 0.22 {}
-T {capacitance: leaks the} 740 1030 0 0 0.22 0.22 {}
-T {off drain toward middle} 740 1050 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 900 1170 0 0 {name=l53 sig_type=std_logic lab=bottom3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1140 0 0 {name=CB3_0 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 1140 0 0 {name=CB3_1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
@@ -458,8 +394,8 @@ model=pfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1780 0 0 {name=MDN4
 L=0.15
-W=1.0
-nf=1
+W=4.0
+nf=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -471,8 +407,6 @@ C {devices/lab_pin.sym} 440 1630 3 0 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 470 1680 0 1 {name=l60 lab=vdd}
 C {devices/lab_pin.sym} 440 1830 1 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 470 1780 0 1 {name=l62 lab=vss}
-T {driver 1.0/2.0: edge under} 290 1840 0 0 0.22 0.22 {}
-T {1 ns into the 53 um gate} 290 1860 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 540 1730 0 0 {name=l63 sig_type=std_logic lab=gate4}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1730 0 0 {name=MS4
 L=0.15
@@ -488,20 +422,6 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 840 1800 1 0 {name=l64 lab=vss}
 T {52.8 um, 3.3 um a unit:} 950 1710 0 0 0.22 0.22 {}
 T {bit Q 58 at tt, 43 at ss_cold} 950 1730 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8.sym} 680 1620 0 0 {name=MB4
-L=0.15
-W=0.42
-nf=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=pfet_01v8
-spiceprefix=X}
-T {MB minimum, for least drain} 740 1500 0 0 0.22 0.22 {}
-T {capacitance: leaks the} 740 1520 0 0 0.22 0.22 {}
-T {off drain toward middle} 740 1540 0 0 0.22 0.22 {}
 C {devices/lab_wire.sym} 900 1660 0 0 {name=l65 sig_type=std_logic lab=bottom4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1630 0 0 {name=CB4_0 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 1630 0 0 {name=CB4_1 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
@@ -546,7 +466,6 @@ N 180 50 210 50 {}
 N 180 180 180 200 {}
 N 180 150 210 150 {}
 N 180 100 280 100 {}
-N 280 100 400 100 {}
 N 400 50 400 100 {}
 N 400 100 400 150 {}
 N 440 80 440 100 {}
@@ -562,16 +481,7 @@ N 865 100 865 150 {}
 N 865 150 840 150 {}
 N 840 130 840 150 {}
 N 840 150 840 170 {}
-N 660 -10 620 -10 {}
-N 700 -40 700 -60 {}
-N 700 -60 620 -60 {}
-N 700 -10 720 -10 {}
-N 720 -10 720 -60 {}
-N 720 -60 700 -60 {}
-N 620 -255 620 -60 {}
-N 620 -60 620 -10 {}
 N 840 70 840 30 {}
-N 700 20 700 30 {}
 N 700 30 840 30 {}
 N 840 30 1000 30 {}
 N 1000 -30 1910 -30 {}
@@ -586,7 +496,6 @@ N 180 430 210 430 {}
 N 180 560 180 580 {}
 N 180 530 210 530 {}
 N 180 480 280 480 {}
-N 280 480 400 480 {}
 N 400 430 400 480 {}
 N 400 480 400 530 {}
 N 440 460 440 480 {}
@@ -602,16 +511,7 @@ N 865 480 865 530 {}
 N 865 530 840 530 {}
 N 840 510 840 530 {}
 N 840 530 840 550 {}
-N 660 370 620 370 {}
-N 700 340 700 320 {}
-N 700 320 620 320 {}
-N 700 370 720 370 {}
-N 720 370 720 320 {}
-N 720 320 700 320 {}
-N 620 -10 620 320 {}
-N 620 320 620 370 {}
 N 840 450 840 410 {}
-N 700 400 700 410 {}
 N 700 410 840 410 {}
 N 840 410 1000 410 {}
 N 1000 410 1110 410 {}
@@ -628,7 +528,6 @@ N 180 810 210 810 {}
 N 180 940 180 960 {}
 N 180 910 210 910 {}
 N 180 860 280 860 {}
-N 280 860 400 860 {}
 N 400 810 400 860 {}
 N 400 860 400 910 {}
 N 440 840 440 860 {}
@@ -644,16 +543,7 @@ N 865 860 865 910 {}
 N 865 910 840 910 {}
 N 840 890 840 910 {}
 N 840 910 840 930 {}
-N 660 750 620 750 {}
-N 700 720 700 700 {}
-N 700 700 620 700 {}
-N 700 750 720 750 {}
-N 720 750 720 700 {}
-N 720 700 700 700 {}
-N 620 370 620 700 {}
-N 620 700 620 750 {}
 N 840 830 840 790 {}
-N 700 780 700 790 {}
 N 700 790 840 790 {}
 N 840 790 1000 790 {}
 N 1000 790 1110 790 {}
@@ -674,7 +564,6 @@ N 180 1190 210 1190 {}
 N 180 1320 180 1340 {}
 N 180 1290 210 1290 {}
 N 180 1240 280 1240 {}
-N 280 1240 400 1240 {}
 N 400 1190 400 1240 {}
 N 400 1240 400 1290 {}
 N 440 1220 440 1240 {}
@@ -690,16 +579,7 @@ N 865 1240 865 1290 {}
 N 865 1290 840 1290 {}
 N 840 1270 840 1290 {}
 N 840 1290 840 1310 {}
-N 660 1130 620 1130 {}
-N 700 1100 700 1080 {}
-N 700 1080 620 1080 {}
-N 700 1130 720 1130 {}
-N 720 1130 720 1080 {}
-N 720 1080 700 1080 {}
-N 620 750 620 1080 {}
-N 620 1080 620 1130 {}
 N 840 1210 840 1170 {}
-N 700 1160 700 1170 {}
 N 700 1170 840 1170 {}
 N 840 1170 1000 1170 {}
 N 1000 1170 1110 1170 {}
@@ -728,7 +608,6 @@ N 180 1680 210 1680 {}
 N 180 1810 180 1830 {}
 N 180 1780 210 1780 {}
 N 180 1730 280 1730 {}
-N 280 1730 400 1730 {}
 N 400 1680 400 1730 {}
 N 400 1730 400 1780 {}
 N 440 1710 440 1730 {}
@@ -744,16 +623,7 @@ N 865 1730 865 1780 {}
 N 865 1780 840 1780 {}
 N 840 1760 840 1780 {}
 N 840 1780 840 1800 {}
-N 660 1620 620 1620 {}
-N 700 1590 700 1570 {}
-N 700 1570 620 1570 {}
-N 700 1620 720 1620 {}
-N 720 1620 720 1570 {}
-N 720 1570 700 1570 {}
-N 620 1130 620 1570 {}
-N 620 1570 620 1620 {}
 N 840 1700 840 1660 {}
-N 700 1650 700 1660 {}
 N 700 1660 840 1660 {}
 N 840 1660 950 1660 {}
 N 950 1660 1000 1660 {}
@@ -791,3 +661,138 @@ N 1440 1550 1550 1550 {}
 N 1550 1550 1660 1550 {}
 N 1660 1550 1770 1550 {}
 N 1910 1600 1910 1490 {}
+T {Pull-downs grow with the switch: an off} 180 -200 0 0 0.22 0.22 {}
+T {drain couples through the switch's gate-drain} 180 -180 0 0 0.22 0.22 {}
+T {overlap into its pull-down, which sets the off Q} 180 -160 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 0 2 1 {name=MC0
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 0 0 1 {name=lc0 lab=vss}
+T {MC minimum, trough clamp: holds} 740 -150 0 0 0.22 0.22 {}
+T {the off drain near middle - Vtn} 740 -130 0 0 0.22 0.22 {}
+T {and tracks the switch's leakage;} 740 -110 0 0 0.22 0.22 {}
+T {select is low with the bit on} 740 -90 0 0 0.22 0.22 {}
+T {driver, minimum: edge under} 290 250 0 0 0.22 0.22 {}
+T {0.5 ns, off Q 203 at slow_hot} 290 270 0 0 0.22 0.22 {}
+N 620 -255 620 0 {}
+N 620 0 660 0 {}
+N 700 0 720 0 {}
+N 700 -30 700 -50 {}
+N 700 -50 360 -50 {}
+N 360 -50 360 100 {}
+N 280 100 360 100 {}
+N 360 100 400 100 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 380 2 1 {name=MC1
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 380 0 1 {name=lc1 lab=vss}
+T {MC minimum, trough clamp: holds} 740 230 0 0 0.22 0.22 {}
+T {the off drain near middle - Vtn} 740 250 0 0 0.22 0.22 {}
+T {and tracks the switch's leakage;} 740 270 0 0 0.22 0.22 {}
+T {select is low with the bit on} 740 290 0 0 0.22 0.22 {}
+T {driver, minimum: edge under} 290 630 0 0 0.22 0.22 {}
+T {0.5 ns, off Q 78 at slow_hot} 290 650 0 0 0.22 0.22 {}
+N 620 0 620 380 {}
+N 620 380 660 380 {}
+N 700 380 720 380 {}
+N 700 350 700 330 {}
+N 700 330 360 330 {}
+N 360 330 360 480 {}
+N 280 480 360 480 {}
+N 360 480 400 480 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 760 2 1 {name=MC2
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 760 0 1 {name=lc2 lab=vss}
+T {MC minimum, trough clamp: holds} 740 610 0 0 0.22 0.22 {}
+T {the off drain near middle - Vtn} 740 630 0 0 0.22 0.22 {}
+T {and tracks the switch's leakage;} 740 650 0 0 0.22 0.22 {}
+T {select is low with the bit on} 740 670 0 0 0.22 0.22 {}
+T {pull-down 1.0: off Q 103 at} 290 1010 0 0 0.22 0.22 {}
+T {slow_hot, 41 with 0.42} 290 1030 0 0 0.22 0.22 {}
+N 620 380 620 760 {}
+N 620 760 660 760 {}
+N 700 760 720 760 {}
+N 700 730 700 710 {}
+N 700 710 360 710 {}
+N 360 710 360 860 {}
+N 280 860 360 860 {}
+N 360 860 400 860 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1140 2 1 {name=MC3
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 1140 0 1 {name=lc3 lab=vss}
+T {MC minimum, trough clamp: holds} 740 990 0 0 0.22 0.22 {}
+T {the off drain near middle - Vtn} 740 1010 0 0 0.22 0.22 {}
+T {and tracks the switch's leakage;} 740 1030 0 0 0.22 0.22 {}
+T {select is low with the bit on} 740 1050 0 0 0.22 0.22 {}
+T {pull-down 2.0 in 2 fingers: off Q} 290 1390 0 0 0.22 0.22 {}
+T {97 at slow_hot, 54 with 1.0;} 290 1410 0 0 0.22 0.22 {}
+T {pull-up 2.0: edge under 1 ns} 290 1430 0 0 0.22 0.22 {}
+N 620 760 620 1140 {}
+N 620 1140 660 1140 {}
+N 700 1140 720 1140 {}
+N 700 1110 700 1090 {}
+N 700 1090 360 1090 {}
+N 360 1090 360 1240 {}
+N 280 1240 360 1240 {}
+N 360 1240 400 1240 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1630 2 1 {name=MC4
+L=0.15
+W=0.42
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 720 1630 0 1 {name=lc4 lab=vss}
+T {MC minimum, trough clamp: holds} 740 1480 0 0 0.22 0.22 {}
+T {the off drain near middle - Vtn} 740 1500 0 0 0.22 0.22 {}
+T {and tracks the switch's leakage;} 740 1520 0 0 0.22 0.22 {}
+T {select is low with the bit on} 740 1540 0 0 0.22 0.22 {}
+T {pull-down 4.0 in 4 fingers: off Q} 290 1880 0 0 0.22 0.22 {}
+T {88 at slow_hot, 30 with 1.0;} 290 1900 0 0 0.22 0.22 {}
+T {pull-up 2.0: edge under 1 ns} 290 1920 0 0 0.22 0.22 {}
+N 620 1140 620 1630 {}
+N 620 1630 660 1630 {}
+N 700 1630 720 1630 {}
+N 700 1600 700 1580 {}
+N 700 1580 360 1580 {}
+N 360 1580 360 1730 {}
+N 280 1730 360 1730 {}
+N 360 1730 400 1730 {}
