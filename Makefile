@@ -53,11 +53,12 @@ build/layout/%.gds: layout/%.tcl layout/drawing.tcl
 
 # Build the d_cosim library
 # vlnggen names its library after the first .v file, so the wrapper is copied under that name.
+# The old library is removed first, so a failed build can't leave it in place.
 $(COSIM): rtl/tuner_cosim.sv rtl/tuner.sv
 	@mkdir -p build/cosim
 	@echo "building the tuner for d_cosim"
 	@cp rtl/tuner_cosim.sv build/cosim/tuner_cosim.v
-	@rm -rf build/cosim/tuner_cosim_obj_dir
+	@rm -rf $@ build/cosim/tuner_cosim_obj_dir
 	@cd build/cosim && ngspice vlnggen tuner_cosim.v ../../rtl/tuner.sv > vlnggen.log 2>&1
 	@test -s $@ || (cat build/cosim/vlnggen.log; echo "no d_cosim library"; exit 1)
 

@@ -8,6 +8,7 @@ module tuner (
     input  logic [1:0] mode,
     input  logic [4:0] code_in,
     output logic [4:0] code,
+    output logic [4:0] code_out,
     output logic       track_a,
     output logic       track_b,
     output logic       latch
@@ -33,6 +34,13 @@ module tuner (
         code_next = up_next ? code + 5'd1 : code - 5'd1;
     end
 
+    // Step enable
+    // Run mode steps on every clock. The slow step of review case P3 will drive
+    // this low on the clocks that it skips.
+    logic advance;
+
+    assign advance = 1'b1;
+
     // Modes
     localparam logic [1:0] RUN = 2'b00;
     localparam logic [1:0] LOAD = 2'b01;
@@ -47,7 +55,7 @@ module tuner (
             primed <= 1'b0;
         end else begin
             case (mode)
-                RUN: begin
+                RUN: if (advance) begin
                     code   <= code_next;
                     up     <= up_next;
                     primed <= 1'b1;
@@ -68,16 +76,22 @@ module tuner (
 
     // Comparator handshake
     // The clock level clears the flag, so A stops tracking as the clock rises.
-    always_ff @(posedge done or posedge clk) begin
-        if (clk)
+    // Reset shares that clear, so the flag is known before the first clock edge.
+    logic clear;
+
+    assign clear = clk || !rst_n;
+
+    always_ff @(posedge done or posedge clear) begin
+        if (clear)
             decided <= 1'b0;
         else
             decided <= 1'b1;
     end
 
     // Phases
-    assign track_b = clk && rst_n;
-    assign latch   = !clk && !decided && rst_n;
-    assign track_a = decided || !rst_n;
+    assign track_b  = clk && rst_n;
+    assign latch    = !clk && !decided && rst_n;
+    assign track_a  = decided || !rst_n;
+    assign code_out = code;
 
 endmodule

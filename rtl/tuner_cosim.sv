@@ -6,16 +6,17 @@ module tuner_cosim (
 );
 
     tuner core (
-        .clk     (inputs[0]),
-        .rst_n   (inputs[1]),
-        .dec     (inputs[2]),
-        .done    (inputs[3]),
-        .mode    (inputs[5:4]),
-        .code_in (inputs[10:6]),
-        .code    (outputs[4:0]),
-        .track_a (outputs[5]),
-        .track_b (outputs[6]),
-        .latch   (outputs[7])
+        .clk      (inputs[0]),
+        .rst_n    (inputs[1]),
+        .dec      (inputs[2]),
+        .done     (inputs[3]),
+        .mode     (inputs[5:4]),
+        .code_in  (inputs[10:6]),
+        .code     (outputs[4:0]),
+        .code_out (),
+        .track_a  (outputs[5]),
+        .track_b  (outputs[6]),
+        .latch    (outputs[7])
     );
 
 endmodule
