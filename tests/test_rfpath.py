@@ -83,3 +83,19 @@ def test_deck_feeds_every_inner_node():
     assert "v(xrectifier.pump4)=0.700000" in deck
     for node in rfpath.INNER_NODES:
         assert f'echo "net_{node} = $&net_{node}"' in deck
+
+
+@pytest.mark.parametrize("peak, end", [(-5, 0), (0, 0), (31, 31), (40, 31)])
+def test_stress_search_takes_a_bank_end(peak, end):
+    best, _ = rfpath.best_code(Parabola(peak), 1.5, report=quiet, ends=True)
+    assert best == end
+
+
+def test_turn_on_deck_edge_and_precharge():
+    setup = rfpath.Setup("h", "n", "/tmp", 1.8, 0, 1e12)
+    text = setup.turn_on_deck(5, 1.1, 600)
+    assert f"min(max((time - {rfpath.TURN_ON_NS}n) / 1n, 0), 1)" in text
+    assert "v(vstore)=1.100000" in text
+    assert "v(xrectifier.stage2)=0.550000" in text
+    assert "vbit0 b0 0 1.8" in text and "vbit1 b1 0 0" in text and "vbit2 b2 0 1.8" in text
+    assert "tran 10p 600n" in text

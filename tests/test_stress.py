@@ -48,3 +48,17 @@ def test_unmapped_port_fails():
 def test_cell_without_transistors_fails():
     with pytest.raises(stress.NetlistError):
         stress.transistors(".subckt empty a\nR1 a 0 1k\n.ends empty\n", "empty", "xempty", {"a": "a"})
+
+
+def test_turn_on_peak_known():
+    assert stress.turn_on_peak({"peak_v": 2.05, "late_v": 1.03, "last_v": 1.031}) == 2.05
+
+
+def test_turn_on_still_rising_fails():
+    with pytest.raises(ngspice.SimulationError):
+        stress.turn_on_peak({"peak_v": 1.80, "late_v": 1.70, "last_v": 1.80})
+
+
+def test_turn_on_missing_figure_fails():
+    with pytest.raises(ngspice.SimulationError):
+        stress.turn_on_peak({"peak_v": 1.80, "late_v": 1.70})

@@ -23,6 +23,9 @@ FEED_HENRY = "100u"
 # Largest gap between two steady states started 0.3 V apart
 AGREEMENT_VOLTS = 0.010
 
+# Start of the antenna's edge in a turn-on run
+TURN_ON_NS = 2
+
 
 class SearchError(RuntimeError):
     pass
@@ -127,6 +130,58 @@ echo "swing_v = $&swing"
 .end
 """
 
+    def turn_on_deck(self, code, start_volts, stop_ns, probes=()):
+        """Deck that switches the antenna on with a 1 ns edge into a 2 pF store.
+
+        Every DC node starts at its share of start_volts. The edge begins at
+        TURN_ON_NS. probes are extra control lines, which need every node saved.
+        """
+        bits = "\n".join(f"vbit{k} b{k} 0 {self.vdd if (code >> k) & 1 else 0}" for k in range(5))
+        levels = shared_levels(start_volts)
+        precharge = " ".join(f"v(xrectifier.{node})={level:.6f}" for node, level in zip(INNER_NODES, levels))
+        amplitude = source_amplitude(self.dbm)
+        edge = f"min(max((time - {TURN_ON_NS}n) / 1n, 0), 1)"
+        return f"""* RF path switched on at code {code}, store from {start_volts:.3f} V
+.include {self.header}
+.include {self.netlist}
+.include {ROOT / 'spice' / 'coil.spice'}
+.include {ROOT / 'spice' / 'wire_loads.spice'}
+
+* Antenna, amplitude raised over 1 ns
+bantenna antenna 0 v = {amplitude:.6f} * sin({2 * math.pi * FREQUENCY:.6g} * time) * {edge}
+rantenna antenna rfin {SOURCE_OHM}
+
+* Match and rectifier
+xcoil rfin rfrec coil lscale={self.lscale}
+xbank rfin rfrec b0 b1 b2 b3 b4 vdd 0 tuning_bank
+xrectifier rfrec vstore 0 rectifier
+xrectifier_wires rfrec vstore 0 rectifier_wires
+vsupply vdd 0 {self.vdd}
+{bits}
+
+* Store and load
+cstore vstore 0 2p
+rload vstore 0 {self.load_ohm:.6g}
+.ic v(vstore)={start_volts:.6f} {precharge}
+
+.control
+set num_threads=1
+{"" if probes else "save v(vstore)"}
+tran 10p {stop_ns}n 0 10p uic
+meas tran peak max v(vstore)
+meas tran peak_at max_at v(vstore)
+meas tran late find v(vstore) at={0.8 * stop_ns}n
+meas tran last find v(vstore) at={stop_ns}n
+echo "peak_v = $&peak"
+let peak_ns = peak_at * 1e9
+echo "peak_ns = $&peak_ns"
+echo "late_v = $&late"
+echo "last_v = $&last"
+{chr(10).join(probes)}
+.endc
+.end
+"""
+
     def currents(self, code, levels):
         """Mean net current into every DC node, store last, at fixed levels."""
         if not 0 <= code <= 31:
@@ -161,12 +216,13 @@ echo "swing_v = $&swing"
         return 100 * vstore ** 2 / self.load_ohm / available_watts(self.dbm)
 
 
-def best_code(setup, probe_volts, report=print):
+def best_code(setup, probe_volts, report=print, ends=False):
     """Code with the most rectifier current at a fixed store voltage.
 
     A coarse pass every fourth code finds the peak, and the codes within three
     of it are then tried one by one. A peak on a bank end is an error, never
-    a clamp.
+    a clamp, unless ends is set: a stress case takes the code that charges the
+    store most, and the loop can sit on a bank end.
     """
     current = {}
 
@@ -183,7 +239,7 @@ def best_code(setup, probe_volts, report=print):
     for code in range(max(coarse - 3, 0), min(coarse + 3, 31) + 1):
         measure(code)
     best = pick_best(current)
-    if best in (0, 31):
+    if best in (0, 31) and not ends:
         raise SearchError(f"best code {best} is on a bank end")
     return best, current
 

@@ -77,3 +77,19 @@ def worst(figures, labels):
         raise ngspice.SimulationError("no devices to judge")
     label = max(values, key=values.get)
     return label, values[label]
+
+
+# Largest rise over the last fifth of a turn-on run for its peak to count
+SETTLED_VOLTS = 0.005
+
+
+def turn_on_peak(figures):
+    """Peak store voltage of a turn-on run; a store still rising at the end fails."""
+    for key in ("peak_v", "late_v", "last_v"):
+        if key not in figures:
+            raise ngspice.SimulationError(f"turn-on run has no {key}")
+    rise = figures["last_v"] - figures["late_v"]
+    if rise > SETTLED_VOLTS:
+        raise ngspice.SimulationError(
+            f"store still rising at the end of the turn-on run ({1e3 * rise:.1f} mV over the last fifth)")
+    return figures["peak_v"]
