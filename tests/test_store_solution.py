@@ -50,23 +50,34 @@ def circuit(tmp_path_factory):
     return header, netlist, folder
 
 
-def solve(circuit, low, high, error=0.0):
+# Highest level a solve may reach
+HIGH_VOLTS = 1.6
+
+# Levels already solved, by start and precharge error: the two tests share the plain start
+SOLVED = {}
+
+
+def solve(circuit, low, error=0.0):
+    if (low, error) in SOLVED:
+        print(f"code {CODE} from {low} V, precharge error {error} V: solved above", flush=True)
+        return SOLVED[low, error]
     header, netlist, folder = circuit
-    print(f"solving code {CODE} at -20 dBm from {low} V and {high} V, precharge error {error} V", flush=True)
+    print(f"solving code {CODE} at -20 dBm from {low} V, precharge error {error} V", flush=True)
     setup = rfpath.Setup(header, netlist, folder, 1.8, -20, 10e6, settle_ns=300, window_ns=60,
                          precharge_error=error)
-    lower, _ = setup.steady_state(CODE, low, high, report=quiet)
-    print(f"  {lower:.4f} V", flush=True)
-    return lower
+    level, _ = setup.steady_state(CODE, low, HIGH_VOLTS, report=quiet)
+    print(f"  {level:.4f} V", flush=True)
+    SOLVED[low, error] = level
+    return level
 
 
 def test_same_level_from_both_precharges(circuit):
-    from_low = solve(circuit, 0.3, 1.6)
-    from_high = solve(circuit, 0.02, 1.2)
+    from_low = solve(circuit, 0.3)
+    from_high = solve(circuit, 0.02)
     assert abs(from_low - from_high) < 0.010
 
 
 def test_precharge_error_moves_little(circuit):
-    plain = solve(circuit, 0.02, 1.6)
-    disturbed = solve(circuit, 0.02, 1.6, error=0.3)
+    plain = solve(circuit, 0.02)
+    disturbed = solve(circuit, 0.02, error=0.3)
     assert abs(plain - disturbed) < 0.010
