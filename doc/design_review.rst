@@ -26,17 +26,18 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - serious
      - The rectifier cell carries a shunt limiter fed from VSTORE alone: a three-device sense stack mirrored 380 times
        into a shunt. 0 dBm is the largest input.
-     - Open: the stress bench at 0 dBm with the load open gives 2.38 V on the store and across the limiter's shunt at
-       tt (rows limiter_clamp and stress_voltage, pending; see B4). The limiter's leakage is inside every sensitivity
-       run.
+     - Open: the stress bench at 0 dBm with the load open gives 2.376, 2.481 and 2.249 V on the store and across the
+       limiter's shunt at tt, ss_cold and ff_hot (rows limiter_clamp and stress_voltage, pending; see B4). The
+       limiter's leakage is inside every sensitivity run.
    * - R2
      - An off bank switch whose drain sits at VDD peaks at 2 to 2.5 V.
      - serious
-     - Off drains are biased near VDD/2 from a mid-rail divider through a minimum-size device, which adds about 0.5 fF
-       so the on/off ratio stays near 5.
-     - The stress bench reads every bank device with the loop supply at 1.8 V and at 0 V. It is open while the store
-       itself reaches 2.39 V (pending row stress_voltage). The on/off ratio of 4.9 and the on-state Q of 71 come from
-       an AC run of one unit, recorded in doc/design_notes.md.
+     - Each off drain is held near the mid-rail less one threshold by a trough clamp, an nfet 0.42/0.15 from the
+       bit's select node with its gate on the mid-rail, which only replaces the switch's leakage (doc/design_notes.md,
+       "Off drains sank to 0 V; a trough clamp holds them").
+     - Row bank_off_drain in signoff/tuning_bank.toml: 0.563, 0.440 and 0.653 V at tt, ss_cold and ff_hot, extracted.
+       The stress bench reads every bank device with the loop supply at its corner value and at 0 V; it is open while
+       the store itself reaches 2.38 V (pending row stress_voltage).
    * - R3
      - The best code falls at a bank end once the MIM corner and the coil spread are counted.
      - serious
@@ -139,9 +140,11 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
    * - B4
      - The limiter lets the store reach about 2.4 to 2.5 V at 0 dBm with the load open.
      - serious
-     - Two comparator limiters were tried on a block bench and failed their turn-on or recovery (doc/design_notes.md);
-       the three-device limiter stays.
-     - Open: rows limiter_clamp and stress_voltage; the turn-on case is not in the stress bench yet.
+     - Comparator limiters were tried on block benches and in the stress bench: a static two-string comparator settled
+       at 1.64 to 1.67 V at every corner but held the store at 1.03 V after a turn-on overshoot, and its fixes failed
+       (doc/design_notes.md, "Comparator limiters tried" and "Limiter comparators on the corrected stress bench", with
+       the bound). The three-device limiter stays.
+     - Open: rows limiter_clamp, stress_voltage, limiter_turn_on and stress_turn_on.
    * - B5
      - The body-on-anode diodes had no wells in the schematic.
      - serious
@@ -173,12 +176,13 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
    * - P2
      - A slow limiter lets the store overshoot at turn-on.
      - serious
-     - Not built: the turn-on case is not in the stress bench, since the limiter that would pass it is not designed.
-     - Open with B4.
+     - The stress bench switches 0 dBm on with a 1 ns edge from a store at 0 V and at 1.1 V, with the loop supply at
+       its corner value and at 0 V, and holds the peaks in rows limiter_turn_on and stress_turn_on.
+     - Open with B4: the peak is 2.508, 2.624 and 2.373 V at tt, ss_cold and ff_hot.
    * - P3
      - At -20 dBm the loop reads every step as a fall.
      - serious
-     - Not built: the slow step belongs with the model.
+     - Not built: the slow step belongs with the model. The tuner's step enable is where it will act.
      - Pending with the model.
    * - P4
      - The rows ask for most of CI's CPU time.
@@ -188,8 +192,8 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
    * - P5
      - The done-clocked flag has no reset.
      - minor
-     - Not built: comes with the logic bench.
-     - Pending (logic_reset).
+     - Reset clears every flop. The done-clocked flag shares the clock's clear, so it is cleared while reset is low.
+     - The Icarus reset test (row logic_reset), and the logic bench's reset checks.
    * - P6
      - Each pump-node well's lateral resistance costs efficiency.
      - minor

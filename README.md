@@ -19,10 +19,11 @@ hysteretic monitor raises READY once the store has passed 0.80 V.
 
 ## Using it
 
-You need the kit under `PDK_ROOT` (sky130A), ngspice 45, xschem, Verilator, Magic (which draws the two cells), GNU
-Make, Python 3 with pytest and numpy (requirements.txt), and `signoff`, the project's sign-off tool, which runs
-KLayout, Magic and netgen for the drawn cells. Only the last line `SIGNOFF PASS` of `signoff run` is a
-sign-off. A run that ends in `SIGNOFF OPEN` has failures that all stand in signoff/pending.
+You need the kit under `PDK_ROOT` (sky130A), ngspice 45, xschem, Verilator, Icarus Verilog 12 or 13 (the tuner's
+testbenches), Magic (which draws the two cells), GNU Make, Python 3 with pytest and numpy (requirements.txt), and
+`signoff`, the project's sign-off tool, which runs KLayout, Magic and netgen for the drawn cells. Only the last line
+`SIGNOFF PASS` of `signoff run` is a sign-off. A run that ends in `SIGNOFF OPEN` has failures that all stand in
+signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -38,14 +39,14 @@ made from that GDS by `$PYTHON_EXE layout/png.py build/layout/tuning_bank.gds do
 | Cell | Source | Contents |
 |---|---|---|
 | rectifier | xschem/rectifier.sch, layout/rectifier.tcl | Four Villard stages of 14/0.5 nfet_01v8_lvt diodes in two slices, bodies on the anodes, each but the first in its own p-well in a deep n-well on VSTORE (the well junction and lateral resistance are in the schematic); 1.28 pF MIM coupling capacitors with the top plate on RF, 0.8 pF stage stores, and a three-device shunt limiter on VSTORE. Drawn in Magic, checked alone; the benches simulate its schematic |
-| tuning_bank | xschem/tuning_bank.sch, layout/tuning_bank.tcl | C1 (50 fF) at RFIN, and five binary bits of an 11 fF MIM unit (2.2 um) at RFREC, each switched to ground by a 3.3 um-per-unit nfet_01v8 with its own input inverter and driver, off drains biased from a mid-rail divider. Drawn in Magic: bits 4 and 3 about the array's centre, switches beside their bits, feed and return on top metal (0.12 ohm). Every bench simulates its extracted netlist |
+| tuning_bank | xschem/tuning_bank.sch, layout/tuning_bank.tcl | C1 (50 fF) at RFIN, and five binary bits of an 11 fF MIM unit (2.2 um) at RFREC, each switched to ground by a 3.3 um-per-unit nfet_01v8 with its own input inverter and driver, and each off drain held up by a trough clamp (an nfet from the bit's select node, gate on a mid-rail divider). Drawn in Magic: bits 4 and 3 about the array's centre, switches beside their bits, feed and return on top metal (0.12 ohm). Every bench simulates its extracted netlist |
 | differentiator | xschem/differentiator.sch | 1.4 pF from VSTORE to D, 7.3 Mohm of res_xhigh_po from D to VREF, D reset to VREF while A tracks, 200 fF hold capacitors behind equal transmission gates with half-size dummies |
 | strongarm | xschem/strongarm.sch | StrongARM with an NMOS input pair, NAND SR latch, done gate and output inverters, and an inverter delay before evaluation |
 | monitor | xschem/monitor.sch | Weak-inversion hysteretic comparator on VSTORE against VREF, beta-multiplier reference with start-up, and a good signal that holds READY low and the hysteresis off until the bias is up and VREF has been up for 0.47 to 0.72 ms |
 | harvester | spice/harvester.spice | The analog top: the five leaves and the estimated wire loads of the undrawn ones (spice/wire_loads.spice) |
 | well_junction | spice/well_junction.spice | The kit's p-well to deep n-well junction as two level-1 diodes, which ngspice can run in a transient |
 | coil | spice/coil.spice | 80 nH times lscale with the series resistance of Q = 20 at 900 MHz, off the core |
-| tuner | rtl/tuner.sv, rtl/tuner_cosim.sv | Search logic and phases; the wrapper has one input and one output vector for d_cosim |
+| tuner | rtl/tuner.sv, rtl/tuner_cosim.sv | Search logic, test mode and phases, every flop cleared by reset; the wrapper has one input and one output vector for d_cosim, and leaves code_out open |
 
 ### Ports
 
@@ -58,8 +59,9 @@ made from that GDS by `$PYTHON_EXE layout/png.py build/layout/tuning_bank.gds do
 | vref | input | 0.80 V reference for the monitor and the differentiator, through 10 kohm, before, with or after VDD |
 | clk | input | 2 MHz loop clock, 50% duty |
 | rst_n | input | Asynchronous reset: code 16, direction up |
-| mode[1:0] | input | 00 run, 01 load code_in, 10 freeze, 11 step the code by one each clock |
+| mode[1:0] | input | 00 run, 01 load code_in, 10 freeze, 11 step the code up by one each clock, wrapping from 31 to 0 |
 | code_in[4:0] | input | Start code for load |
+| code_out[4:0] | output | The present code, for read-back by a tester |
 | ready | output | High once VSTORE has risen through 0.80 V. It stays low until 0.47 to 0.72 ms after VREF passes about 0.55 V, so VREF must ramp to 0.80 V within about 1 ms |
 
 ### Loop cycle
@@ -70,13 +72,54 @@ made from that GDS by `$PYTHON_EXE layout/png.py build/layout/tuning_bank.gds do
 | clk falls | track_b falls and B holds. latch rises, and the comparator starts after its own inverter delay |
 | done rises | latch falls, the SR latch keeps dec, and track_a rises after the differentiator's own 40 to 70 ns delay, holding D at VREF |
 
+### Tuner logic
+
+The tuner steps the code once a clock in run mode. A step that follows a run step keeps its direction if dec says
+the store rose, and reverses if it fell. The first run step after reset, load, freeze or step mode has no decision
+behind it, so it keeps the direction. A step that would pass 0 or 31 reverses instead, as a fall would. The slow step
+of review case P3 is not built yet; it will act through the tuner's step enable (`advance`), which is high on every
+clock today.
+
+| Register | Reset | Meaning |
+|---|---|---|
+| code[4:0] | 16 | The bank code, also read back on code_out |
+| up | 1 | Direction of the next run step |
+| primed | 0 | The last clock was a run step, so dec judges it |
+| decided | 0 | The comparator has answered in this low phase. It is clocked by done and cleared while clk is high or reset is low |
+
+In reset, track_a is high and track_b and latch are low. After reset's release with the clock low, latch is high
+until the comparator answers.
+
+You run the tuner's benches with `signoff sim signoff/trotank.toml rtl`, or alone with `python3 benches/rtl.py`.
+Both compile with `iverilog -g2012` and run with vvp. benches/tuner_tb.sv places the tuner in a model of the store
+(a level that peaks at a chosen best code, 10 mV a code, following the code 20 ns late), the hold pair and a
+comparator that needs a 3 mV rise to say "rose". It checks every clock against a reference model of the search and
+the modes, and checks these cases on their own:
+
+| Case | What must happen |
+|---|---|
+| Climb | From 16 after reset and from loaded codes below and above the best, the code reaches the best within the distance plus two steps, moves one code a clock and then stays within one code of it |
+| Bank ends | With the best at 31 or 0 the code turns back at the end and never wraps; loaded at 31, the first run step goes to 30 |
+| Modes | Load follows code_in every clock, freeze holds the code, step counts up from 27 through 31 to 3, a run step after a step keeps the direction, and all 16 ordered pairs of modes (three clocks each) match the reference model |
+| Phases | track_b follows clk, latch rises as clk falls and falls when done rises, track_a rises with done and falls as clk rises, no two of them are high together, a done while clk is high changes nothing, and with no done latch stays high until clk rises |
+| Reset | In reset the code is 16, track_a is high, track_b and latch are low; after the release latch is high; no output is x or z after the first reset |
+
+benches/tuner_reset_tb.sv is the reset test. It starts three tuners from Icarus's unknown power-up state (clock low
+at the release, clock high at the release, and done pulsing in and after reset), applies reset after time zero, and
+samples every output bit each nanosecond from reset to the first clock edge, and for the high case on to the second.
+The bench prints `failures` and `unknown_outputs`. A compile error or warning, a missing tool, a simulation that
+stops early or a final line that it can't read fails the bench and prints neither figure.
+
+tests/faults/tuner_top_end.patch is the planted logic fault: the search no longer turns at the top of the bank, so
+code 31 steps to 0. logic_bench must catch it (38 failures).
+
 ## Layout
 
 The bank is drawn by layout/tuning_bank.tcl, one Magic script with the unit side, the switch finger and C1's side as
 variables at its top. The 31 units sit in one array with bits 4 and 3 about its centre, each bit's switch fingers
 under its own column, rfrec on metal5 over the array and the ground return on a metal2-to-metal5 bar; the script's
 comment table counts 0.12 ohm of feed and return in the RF current's path. signoff/tuning_bank.toml checks it alone
-(DRC in KLayout and Magic, LVS in netgen, row bank_bit_q on the extracted cell, and a planted missing via on bit 1
+(DRC in KLayout and Magic, LVS in netgen, rows bank_bit_q and bank_off_drain on the extracted cell, and a planted missing via on bit 1
 that LVS must catch), and trotank.toml simulates its extracted netlist in every bench.
 
 ![Bank layout](doc/tuning_bank_layout.png)
@@ -115,7 +158,7 @@ fixed-seed samples. Rows that miss stand in signoff/pending with their reasons.
 | monitor_hysteresis | 0.08 to 0.16 V | 0.115 to 0.130 V | 0.106 to 0.121 V | 0.129 to 0.144 V | the ranges are 30 samples | schematic |
 | monitor_startup | at least 20 nA | 49.4 nA | 41.3 nA | 62.8 nA | not run | schematic |
 | loop_model, model_agreement | at most 2 codes, 10% | not built (pending) | | | | model |
-| logic_bench, logic_reset | 0 | not built (pending) | | | | RTL |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (`signoff sim`, not yet in a CI run) | | | | RTL in Icarus |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built (pending) | | | | flow |
 
 The project's own rows sit beside these, from the same run.
@@ -134,7 +177,8 @@ The project's own rows sit beside these, from the same run.
 | ready_low_at_072, ready_high_at_090 | 1 | 1, 1 | 1, 1 | 1, 1 | not run | schematic; VREF before, with and after VDD, 10 us and 1 ms ramps |
 | limiter_clamp | at most 1.9 V | 2.38 V, pending | best code 0 at 0 dBm, no figure | 2.25 V, pending | | schematic |
 | stress_voltage | at most 1.95 V | 2.38 V (limiter shunt), pending | no figure | 2.25 V, pending | | schematic |
-| bank_bit_q (tuning_bank.toml) | at least 40 | 59.3 | 44.1 | 75.7 | not run | extracted bank, capacitance only |
+| bank_bit_q (tuning_bank.toml) | at least 40 | 59.7 | 44.0 | 76.3 | not run | extracted bank, capacitance only |
+| bank_off_drain (tuning_bank.toml) | at least 0.3 V | 0.563 V | 0.440 V | 0.653 V | not run | extracted bank, capacitance only |
 | rectifier_store (rectifier.toml) | at least 1.0 V | 1.151 V | 1.022 V | 1.298 V | not run | extracted rectifier, capacitance only |
 
 Both drawn cells pass DRC (KLayout and Magic) and LVS, and each configuration's planted layout fault is caught by LVS.
@@ -156,13 +200,14 @@ R and C).
 | Held step for 10 mV, flat hold | 8.45, 0.08 mV | 8.31, 0.03 mV | 8.42, 0.08 mV | 8.29, -0.04 mV | 8.37, 0.08 mV | 8.26, -0.10 mV |
 | track_a delay (40 to 70 ns planned) | 50.0 ns | 37.6 ns | 38.6 ns | 63.0 ns | 53.7 ns | 50.4 ns |
 | Differentiator time constant (above 9 us planned) | 15.3 us | 9.30 us | 12.4 us | 12.4 us | 9.30 us | 16.0 us |
-| Lowest bit Q, extracted (at least 40) | 31.6 | 85.5 | 61.7 | 57.0 | 62.4 | 53.4 |
-| Lowest off-drain level (near 0.9 V planned) | 0.030 V | 0.275 V | 0.0003 V | 0.898 V | 0.009 V | 0.525 V |
+| Lowest bit Q, extracted (at least 40) | 31.7 | 85.3 | 62.5 | 56.8 | 61.8 | 54.4 |
+| Lowest off-drain level, extracted (at least 0.3 V) | 0.387 V | 0.534 V | 0.624 V | 0.503 V | 0.440 V | 0.653 V |
 | Efficiency at -10 dBm (at least 10%), best code | 11.97%, 2 | 12.73%, 15 | 13.83%, 12 | 10.30%, 4 | 10.45%, 8 | 13.81%, 8 |
 
-Three cases break: the bank's lowest bit Q at slow_hot, its best code there (2, against 4 to 27 for bank_range_nominal),
-and the off-drain bias at sf, slow_hot and slow_cap_low, where the switches leak more than the bias devices supply.
-The track_a delay at fast_cold and sf falls just under its planned 40 ns. All four are listed in signoff/pending.
+Two cases break: the bank's lowest bit Q at slow_hot and its best code there (2, against 4 to 27 for
+bank_range_nominal). The track_a delay at fast_cold and sf falls just under its planned 40 ns. All three are listed in
+signoff/pending. The bank's two rows were taken after its trough clamps went in (doc/design_notes.md, "Off drains
+sank to 0 V; a trough clamp holds them"); the other bank figures are from before.
 
 ## Bench times
 
@@ -181,6 +226,7 @@ on one core a simulation.
 | differentiator | 11 seconds, and 4.9 minutes for the 30 samples at tt |
 | power | 10 seconds |
 | startup | 7 seconds |
+| rtl | 3 seconds (Icarus) |
 | tuning_bank.toml, rectifier.toml | 0.3 and 2.3 minutes for the spec checks (signoff's own report) |
 | pytest | about 9 minutes, nearly all of it the store test's four -20 dBm solves |
 

@@ -305,6 +305,42 @@ open. The off drains do not sit near VDD/2: the 0.42 um bias device, off with it
 than the wide switches leak, so bit 4's drain sits at 0.19 V at tt on the schematic and at 0.0003 to 0.03 V at sf,
 slow_cap_low and slow_hot (make crossings). This stays open in signoff/pending.
 
+## Off drains sank to 0 V; a trough clamp holds them
+
+The off drains sank towards 0 V: 0.185 V at tt, 9 mV at ss_cold and 0.3 mV at sf with every bit off, extracted. The
+cause is the bias device of the previous note: a 0.42 um PMOS, off with its gate on the mid-rail, supplies less
+current than the wide switch leaks. With about 0.6 V of RF on an off drain, the drain junction then forward-biases at
+the trough. Each bit now has a trough clamp in place of the PMOS: an nfet_01v8 0.42/0.15 from the bit's select node
+(the input inverter's output, high while the bit is off) to the switch drain, with its gate on middle and its body on
+vss. It sources current only when the drain falls below about middle - Vtn, so it replaces the leakage and no more.
+Because it is an nfet like the switch, it tracks the switch's leakage over process and temperature. With the bit on,
+select is low and the clamp carries nothing. The mid-rail well now covers MM2 only.
+
+The clamp lowered the off-bit Q, which is set by each driver's pull-down: the off drain couples through the switch's
+gate-drain overlap into the pull-down's resistance. You can see this in bit 4, whose off Q was 37 at tt and 30 at
+slow_hot with a 1 um pull-down. The pull-downs now grow with the switch: 0.42 um on bits 0 and 1, 1.0 um on bit 2,
+2.0 um in two fingers on bit 3 and 4.0 um in four fingers on bit 4. The pull-ups are unchanged.
+
+| Figure | Source | tt | ss_cold | ff_hot | Other six corners |
+|---|---|---|---|---|---|
+| Lowest off drain, every bit off (row bank_off_drain, at least 0.3 V) | extracted | 0.563 V | 0.440 V | 0.653 V | 0.387 V (slow_hot) to 0.653 V |
+| Same, before the clamp | extracted | 0.185 V | 0.009 V | 0.525 V | |
+| Lowest on-bit Q (row bank_bit_q, at least 40) | extracted | 59.7 | 44.0 | 76.3 | 31.7 at slow_hot, 54.4 or more elsewhere |
+| Lowest off-bit Q | extracted | 200 | 176 | 201 | 129 (slow_hot) or more |
+| Lowest off-bit Q | schematic | 107 | 102 | 100 | 78 (slow_hot) or more |
+| Bank on/off ratio | extracted | 4.82 | 5.26 | 4.38 | 3.98 (slow_cap_low) to 5.84 |
+| Bank on/off ratio, before | extracted | 4.70 | 4.91 | 4.41 | |
+
+The tt, ss_cold and ff_hot figures are from `signoff run -j 2 signoff/tuning_bank.toml`, and the other six corners
+from `signoff sim signoff/crossings/crossings.toml tuning_bank --corner CORNER`. The figures before the clamp are from
+the same bench on the previous layout. The drain levels are operating points. As a check, a 1 us transient of the
+extracted bank at tt, all bits off, with 0.75 V of RF on rfrec, started once from the operating point and once with
+every drain at 0.3 V. The two runs agreed within 10 mV and were still rising. The lowest trough was 0.25 V on bit 4,
+with the drains' mean at 0.84 to 0.91 V.
+
+The lowest on-bit Q at slow_hot (31.7) was below 40 before this change too (crossing_bank_slow_hot in signoff/pending).
+The rows of signoff/trotank.toml that simulate the extracted bank were not rerun with it.
+
 ## Rectifier sheet netlisting
 
 Three things broke while the rectifier's sheet gained its wells. Without spice_primitive=true the well junction's
@@ -312,3 +348,55 @@ symbol made xschem write an empty `.subckt well_junction` into the netlist, whic
 it. xschem's lvs_ignore would not short two named nets, so the well labels are marked lvs_ignore=open as well and the
 LVS netlist puts every body on its anode. netgen could not resolve the sheet's size parameters inside the subcircuit,
 so the `.param` block is written ahead of the `.subckt` line.
+
+## Limiter comparators on the corrected stress bench
+
+The stress bench now solves the 0 dBm case at the code that charges the store most, a bank end included, so ss_cold
+gets a figure, and it switches 0 dBm on with a 1 ns edge from a store at 0 V and at 1.1 V (600 ns runs). The soft
+three-device limiter that stays in the rectifier settles at 2.376 V at tt and peaks at 2.508 V 99 ns after the edge
+from 1.1 V (`signoff sim signoff/trotank.toml stress --corner tt`, schematic rectifier, extracted bank).
+
+A two-string comparator limiter was tried again as a cell of its own, in a scratch copy of the project with the soft
+limiter taken out of the rectifier. Its sense string of two diode-connected pfets (4/1) pulls the compare node up
+through a 1:1 mirror; a reference string of two pfets over an nfet diode (0.42/2) pulls it down through an 80:1
+mirror; the node drives an 8/0.15 shunt. Without the earlier feed-forward capacitor, the stress bench settled at
+1.661 V (tt), 1.644 V (ss_cold, code 0) and 1.668 V (ff_hot), and the largest device voltage was 1.870, 1.700 and
+2.044 V (the bank's off switch X65 at ff_hot, drain to source). It fails the turn-on: from 1.1 V at tt the store
+peaked at 2.046 V 63 ns after the edge and then sat at 1.03 V to the end of the run, because the overshoot charges
+the compare node and nothing discharges it below the trip, where both mirrors carry picoamperes. The shunt then
+holds the store far below the trip for as long as the node keeps its charge. It is not in the design.
+
+Each fix tried on a block bench of its own (the rectifier at 0 dBm as 5.7 V behind 55 kohm into 2.5 pF, 33 mV/ns at
+1.1 V) failed:
+
+| Trial | Store at 70 uA of shunt current, tt / ss_cold / ff_hot | Turn-on peak from 1.1 V, tt / ss_cold / ff_hot |
+|---|---|---|
+| Comparator alone | 1.662 / 1.637 / 1.669 V at 80 uA | no source run; on a forced ramp of 30 mV/ns from 1.1 V the shunt's gate reached 0.6 V at 2.38 / 3.02 / 2.10 V |
+| Poly discharge of 20 Mohm on the compare node | 1.846 / 1.953 / 1.739 V | 2.30 / 2.43 / 2.11 V |
+| Poly discharge of 80 Mohm, 20 um shunt (11,000 um of poly) | 1.749 / 1.840 / 1.685 V | 2.49 / 2.61 / 2.32 V |
+| Slope path: 0.8 pF onto a 20 um shunt's gate, 3.7 Mohm to ground, beside the comparator | 1.696 / 1.749 / 1.674 V | 1.98 / 2.12 / 1.80 V |
+
+The slope path engages only after the store has risen by about one threshold, since its gate rests at 0 V, and once
+engaged it limits the slope at every level, so a start from 0 V took 4 us to reach 1.5 V.
+
+The bound: the leakage row (under 1 nA at 1.0 V at ff_hot) caps the sense string, and ss_cold carries 20 to 100
+times less at the same voltage. At the trip the sense current is 22 nA at tt, 5.5 nA at ss_cold and 124 nA at ff_hot,
+so a compare node of 20 to 100 fF needs hundreds of nanoseconds to swing, while the store passes the 240 mV from the
+trip to 1.9 V in about 10 ns. Only displacement current acts in time, and a slope detector cannot tell the turn-on
+(20 to 30 mV/ns) from the start-up at -10 dBm (about 5 mV/ns) except by level, which no level detector inside the
+leakage budget reads both fast and precisely. A fast path whose threshold a capacitor holds and the slow comparator
+trims, with a defined discharge that does not load the comparator at the trip, is the next thing to try. limiter_clamp,
+stress_voltage, limiter_turn_on and stress_turn_on stay open.
+
+## Extracted rectifier with its wells moved the best code to the bank's end
+
+A trial outside the project's benches (a scratch generator, not kept) added the well junctions and the 150 ohm
+lateral resistance of the drawn wells (33.56 um2 and 24.1 um each; the schematic assumes 36.7 um2 and 159 ohm) to
+Magic's netlist of the rectifier, in place of Magic's linear 0.12 fF/um2, and ran benches/efficiency.py on it. The
+best code fell to 0, the bank's end, at tt and at ss_cold, so the bench stops; at code 0 the steady state was 1.1304 V
+(12.78%) at tt and 0.9900 V (9.80%) at ss_cold. The drawn rf node carries 253 fF, and each pump node carries 82 fF of
+wiring, mostly the coupling capacitors' bottom plates, plus about 22 fF of junction at 0 V. Magic's netlist alone
+(no junctions) gives 13.57% at code 6 (tt) and 12.22% at code 4 (ss_cold). signoff refuses the project's netlist
+("dbottom is no kit device, resistor or capacitor"), so the benches keep the schematic rectifier. Before the extracted
+cell can go in, the RF path needs less fixed capacitance on rf: the bank range already fails with the coil at 1.2
+times.
