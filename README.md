@@ -29,6 +29,7 @@ signoff/pending.
 |---|---|
 | `make harvest` | Netlists the leaves, draws the bank and the rectifier, builds the tuner for d_cosim and runs the whole harvester from reset at typical |
 | `make test` | The same build, then `signoff run` whole on every configuration in signoff/, with pytest and the drawn cells' configurations beside the harvester's; their logs are in build/test/ |
+| `python3 flow/run.py` | Takes the tuner through the stock OpenROAD flow on sky130hd to a routed, DRC-checked layout in build/flow/ and prints its violations and worst slacks (the bench `flow`) |
 
 `make` alone only builds: the xschem leaves go to build/xschem/ (and their LVS netlists to build/xschem/lvs/), the
 drawn bank to build/layout/ and the tuner library to build/cosim/. The bank's picture doc/tuning_bank_layout.png is
@@ -113,6 +114,40 @@ stops early or a final line that it can't read fails the bench and prints neithe
 tests/faults/tuner_top_end.patch is the planted logic fault: the search no longer turns at the top of the bank, so
 code 31 steps to 0. logic_bench must catch it (38 failures).
 
+## Logic flow
+
+The tuner goes through the stock OpenROAD flow (OpenROAD-flow-scripts under `FLOW_HOME`) on sky130hd with
+`python3 flow/run.py`, which is the bench `flow` of signoff/trotank.toml. You need OpenROAD, Yosys with its built-in
+read_slang, and KLayout. The script empties build/flow/, runs synthesis, floorplan, placement, clock tree, routing,
+finishing and KLayout's DRC with progress lines, and reads its three figures from the flow's own reports. A failed
+step, a missing report, an unparsed line or its 15-minute time-out ends it with exit 1. `--rtl FILE` runs another copy
+of the RTL and `--build DIR` puts it elsewhere. The flow's own LVS target fails as installed, so the script leaves it
+out.
+
+| File | Contents |
+|---|---|
+| flow/config.mk | The design, the corners, a 60 um die, a hold margin of 0.05 ns and two threads |
+| flow/tuner.sdc | clk at 2 MHz, done as a clock of its own, 5% derates, port delays, drivers and loads |
+| flow/corners.tcl | The worst setup and hold slack at each corner, written after extraction in the flow's last step |
+| flow/run.py | The run and the report parsing; tests/test_flow.py tests the parsing |
+
+The flow repairs and times two corners: slow is sky130_fd_sc_hd__ss_n40C_1v60 and fast is
+sky130_fd_sc_hd__ff_n40C_1v95, both with a 5% derate on cells and nets, early and late. The flag `decided` is clocked
+by the comparator's done and cleared while clk is high or reset is low. done is a clock of its own on the loop's
+period, with its rising edge 10 ns after clk falls: the comparator can't answer sooner, since its inverter delay keeps
+done at least 15 ns behind latch. The flow so times the flag's recovery from its clear against the earliest done, and
+that path sets the setup slack. dec is timed from done, and mode, code_in and rst_n from clk's fall, so whoever drives
+them must change them away from clk's rise. The SDC stops the flow if a port that it names is missing.
+
+| Figure | Limit | Result | Worst path |
+|---|---|---|---|
+| violations | 0 | 0 (routing 0, antenna 0, KLayout DRC 0) | |
+| setup_slack_ns | at least 0 | 9.00 ns at slow (9.73 ns at fast) | rst_n's release to decided's clear, recovery against done |
+| hold_slack_ns | at least 0 | 0.33 ns at fast (0.97 ns at slow) | clk's rise to latch |
+
+These figures come from `signoff sim signoff/trotank.toml flow` on rtl/tuner.sv at commit 0d0ab02, with flow/
+added. That run took 78 seconds of wall time and 1.6 CPU-minutes; the block has 97 cells in 993 um2, 42% of its core.
+
 ## Layout
 
 The bank is drawn by layout/tuning_bank.tcl, one Magic script with the unit side, the switch finger and C1's side as
@@ -159,7 +194,7 @@ fixed-seed samples. Rows that miss stand in signoff/pending with their reasons.
 | monitor_startup | at least 20 nA | 49.4 nA | 41.3 nA | 62.8 nA | not run | schematic |
 | loop_model, model_agreement | at most 2 codes, 10% | not built (pending) | | | | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (`signoff sim`, not yet in a CI run) | | | | RTL in Icarus |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | not built (pending) | | | | flow |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 9.00 ns, 0.33 ns over the flow's slow and fast corners (`signoff sim`, not yet in a CI run) | | | | routed layout, OpenRCX parasitics, slow and fast Liberty |
 
 The project's own rows sit beside these, from the same run.
 
@@ -227,6 +262,7 @@ on one core a simulation.
 | power | 10 seconds |
 | startup | 7 seconds |
 | rtl | 3 seconds (Icarus) |
+| flow | 78 seconds of wall time and 1.6 CPU-minutes (OpenROAD on two threads) |
 | tuning_bank.toml, rectifier.toml | 0.3 and 2.3 minutes for the spec checks (signoff's own report) |
 | pytest | about 9 minutes, nearly all of it the store test's four -20 dBm solves |
 

@@ -385,7 +385,13 @@ so a compare node of 20 to 100 fF needs hundreds of nanoseconds to swing, while 
 trip to 1.9 V in about 10 ns. Only displacement current acts in time, and a slope detector cannot tell the turn-on
 (20 to 30 mV/ns) from the start-up at -10 dBm (about 5 mV/ns) except by level, which no level detector inside the
 leakage budget reads both fast and precisely. A fast path whose threshold a capacitor holds and the slow comparator
-trims, with a defined discharge that does not load the comparator at the trip, is the next thing to try. limiter_clamp,
+trims, with a defined discharge that does not load the comparator at the trip, is the next thing to try. One piece of
+it was measured on a block bench: a pfet_01v8 10/0.5 with its source on VSTORE and its gate held at 0.7 V reaches 1 uA
+at 1.52, 1.63 and 1.70 V at ff_hot, tt and ss_cold, so as the first of two stages (into a defined discharge, driving
+an nfet shunt) it fits the window if its gate node holds within about 30 mV over the corners and over a store of 1.0
+to 1.9 V. Neither node tried holds: two nfet diodes fed by a pfet's off-current sat at 0.24 V at tt and 0.08 V at
+ff_hot, and the comparator's reference node moved from 0.13 to 0.41 V as the store went from 1.0 to 1.9 V. At ss,
+ngspice's BSIM4 parameter check stopped runs with an nfet_01v8 of 0.42/20; keep long devices at 8 um or less. limiter_clamp,
 stress_voltage, limiter_turn_on and stress_turn_on stay open.
 
 ## Extracted rectifier with its wells moved the best code to the bank's end
@@ -400,3 +406,29 @@ wiring, mostly the coupling capacitors' bottom plates, plus about 22 fF of junct
 ("dbottom is no kit device, resistor or capacitor"), so the benches keep the schematic rectifier. Before the extracted
 cell can go in, the RF path needs less fixed capacitance on rf: the bank range already fails with the coil at 1.2
 times.
+
+## Flow: a second asynchronous clear stops synthesis
+
+Reset on the flag written as a third event, `always_ff @(posedge done or posedge clk or negedge rst_n)`, stops
+Yosys's read_slang with "multiple asynchronous loads unsupported", and with it the flow's synthesis step (tried on a
+private copy of the RTL). A flop takes one asynchronous clear, so keep the RTL's single clear net,
+`clear = clk || !rst_n`, with `always_ff @(posedge done or posedge clear)`. The flow maps it to one
+sky130_fd_sc_hd__dfrtp_1 clocked by done, its RESET_B from one gate on clk and rst_n, and closes with it.
+
+## Flow: the platform's DRC deck replaced the run-time copy
+
+The stock KLayout deck asks for four threads, so flow/config.mk pointed KLAYOUT_DRC_FILE at a copy with one thread.
+The report database still named the stock deck: the platform's config.mk sets the variable after the design's. The
+copy is now passed on make's command line, which wins over both, and the report names it.
+
+## Flow: the corner report read -250 ns of setup slack
+
+The first corner report took each path's slack through `[$path_end path] slack`, which gave -250.82 ns at the slow
+corner, the reset pin's arrival time with its sign turned, while the flow's own report_worst_slack gave 9.65 ns.
+The path end's own slack, `[$path_end slack]`, agrees with report_worst_slack to the last digit. This OpenSTA has
+no -corner option on report_worst_slack, so the corner report walks find_timing_paths with -scenes.
+
+## Flow: no_corners takes a reason
+
+`no_corners = true` on the flow bench stopped `signoff validate` with "bench[].no_corners must be a string". The key
+takes the reason why no corner bears on the bench.
