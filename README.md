@@ -244,6 +244,49 @@ bank_range_nominal). The track_a delay at fast_cold and sf falls just under its 
 signoff/pending. The bank's two rows were taken after its trough clamps went in (doc/design_notes.md, "Off drains
 sank to 0 V; a trough clamp holds them"); the other bank figures are from before.
 
+## Model
+
+trotank/model.py is a Python model of the RF path (numpy and scipy). It solves the charge balance of one rectifier
+stage with fsolve, using the short-channel law of N. Shahshahan, "Resonant Circuit Topology for Radio Frequency
+Energy Harvesting" (section 2.4) on a smooth overdrive so that it also holds in weak inversion. Each pump node carries
+the share k = Cc / (Cc + C_pump) of the RFREC amplitude. R_in = Vin^2 / (2 P_in) comes from the power balance
+(section 2.3), and C_in from the coupling capacitors in series with their pump nodes. The match is the pi network of
+section 3.3 with C1, the Q = 20 coil and the bank, and the RFREC amplitude is the one at which the network and the
+rectifier's R_in agree. The store settles with tau = C_store (R_out || R_load), where every inner capacitor counts
+with the square of its share of VSTORE.
+
+You run one operating point, and with `--search` the best of all 32 codes, with
+
+```
+python3 -m trotank.model --corner tt --dbm -10 --load 100e3 --lscale 1.0 --code 8 --search
+```
+
+It prints vout_v, eff_pct, rin_ohm, cin_ff, rfrec_v, rout_ohm, tau_ns and the power budget, and then best_code. A
+best code on a bank end, a parameter file that is missing or not valid TOML, a missing, unknown or non-positive
+value, and a diode whose law conducts the wrong way stop it with an error.
+
+The parameters of each corner are in model/CORNER.toml, with the source of every value beside it. They are first
+values entered by hand, and block simulations will replace them. Two are fitted. The diode's current scale is fitted
+at each corner to the rectifier alone driven with 0.75 V into 100 kohm (1.1727, 1.0261 and 1.3387 V at tt, ss_cold
+and ff_hot, on the schematic with wells). The capacitance of a pump node (46.5 fF at tt) is fitted to the best code 8
+at tt, and the other corners keep its part beside the well. The efficiency figures below are therefore predictions
+of the model, and so are the best codes at ss_cold and ff_hot.
+
+| Figure, -10 dBm into 100 kohm, lscale 1 | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Best code | 8 (fitted) | 4 | 14 | model |
+| Best code | 8 | 4 | 13 | schematic rectifier, extracted bank |
+| Efficiency at the transistors' best code | 13.16% (code 8) | 11.68% (code 4) | 14.69% (code 13) | model |
+| Efficiency at the same code | 12.14% | 10.51% | 13.93% | schematic rectifier, extracted bank, CI run at 218e8a2 (before the bank's trough clamps) |
+| RFREC amplitude | 0.744 V | 0.765 V | 0.721 V | model |
+| R_in | 4.33 kohm | 4.66 kohm | 4.02 kohm | model |
+| Store time constant with 2 pF | 213 ns | 248 ns | 182 ns | model |
+
+The model reads 0.8 to 1.2 points of efficiency high. At -20 dBm into 10 Mohm at tt, code 8, it gives 0.377 V at
+RFREC against 0.36 to 0.37 V on the schematic, but 0.735 V at the store against 0.293 V on transistors, because the
+diode law fitted at -10 dBm carries too much current at 30 nA. Mismatch is not modelled. The loop (differentiator,
+hold pair, comparator and tuner) is not modelled yet.
+
 ## Bench times
 
 Each bench was timed once at one corner with `signoff sim signoff/trotank.toml BENCH --corner CORNER`, as CPU time
