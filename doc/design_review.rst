@@ -167,7 +167,8 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - serious
      - The StrongARM's offset comes from a bisection of 16 decisions, the store test is the only simulation in pytest,
        and the bank's layout checks run in their own configuration.
-     - Open: the CI run at commit 218e8a2 took 30 minutes 20 seconds and 217.8 CPU-minutes (README, pending ci_time).
+     - Open: the CI runs at commits ffcf058 and 38f0004 took 29 minutes 9 seconds and about 214 CPU-minutes (README,
+       pending ci_time).
    * - P1
      - The wells and the feed use up the bank-range budget.
      - serious
@@ -188,7 +189,7 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - The rows ask for most of CI's CPU time.
      - serious
      - Bench times are recorded in the README.
-     - Open: 217.8 CPU-minutes against about 190 (README, pending ci_time).
+     - Open: about 214 CPU-minutes against about 190 (README, pending ci_time).
    * - P5
      - The done-clocked flag has no reset.
      - minor

@@ -146,7 +146,8 @@ them must change them away from clk's rise. The SDC stops the flow if a port tha
 | hold_slack_ns | at least 0 | 0.33 ns at fast (0.97 ns at slow) | clk's rise to latch |
 
 These figures come from `signoff sim signoff/trotank.toml flow` on rtl/tuner.sv at commit 0d0ab02, with flow/
-added. That run took 78 seconds of wall time and 1.6 CPU-minutes; the block has 97 cells in 993 um2, 42% of its core.
+added, and the CI run at ffcf058 gave the same. The `signoff sim` run took 78 seconds of wall time and 1.6
+CPU-minutes; the block has 97 cells in 993 um2, 42% of its core.
 
 ## Layout
 
@@ -174,7 +175,7 @@ Both pictures are made by layout/png.py from the GDS files.
 
 ## Results
 
-Every figure below comes from one run of .ci/run in a clean clone with an empty HOME, at commit 218e8a2 (`make test`,
+Every figure below comes from one run of .ci/run in a clean clone with an empty HOME, at commit ffcf058 (`make test`,
 which runs `signoff run` on signoff/trotank.toml, signoff/tuning_bank.toml and signoff/rectifier.toml). In
 trotank.toml the bank is its extracted layout (capacitance only) and the rectifier and the loop blocks are
 schematics: the rectifier's schematic carries its wells, and its drawn cell is checked alone. "Mismatch" is 30
@@ -182,36 +183,38 @@ fixed-seed samples. Rows that miss stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Source |
 |---|---|---|---|---|---|---|
-| harvest_typical | at least 10% | 12.07% | | | not run | schematic rectifier, extracted bank |
-| harvest | at least 10% | 12.07% | 10.24% | 13.82% | not run | same |
-| efficiency | at least 10% | 12.14% (code 8) | 10.51% (code 4) | 13.93% (code 13) | not run | same |
-| sensitivity | at least 0.5 V at tt | 0.293 V (code 8), pending | | | not run | same |
-| sensitivity_stretch | at least 1.0 V, stretch | 0.293 V | | | not run | same |
-| loop_lock | at most 1 code | 0 (lscale 0.8); no start at 1.2 | 0 (0.8); best code 0 at 1.2 | 0 (0.8 and 1.2) | not run | schematic, extracted bank |
+| harvest_typical | at least 10% | 12.29% | | | not run | schematic rectifier, extracted bank |
+| harvest | at least 10% | 12.29% | 10.63% | 14.00% | not run | same |
+| efficiency | at least 10% | 12.32% (code 8) | 10.62% (code 4) | 14.07% (code 14) | not run | same |
+| sensitivity | at least 0.5 V at tt | 0.301 V, pending | | | not run | same |
+| sensitivity_stretch | at least 1.0 V, stretch | 0.301 V | | | not run | same |
+| loop_lock | at most 1 code | 0 (lscale 0.8); no start at 1.2, pending | 0 (0.8); best code 0 at 1.2, pending | 2 (0.8 and 1.2), pending | not run | schematic, extracted bank |
 | loop_power | at most 2.0 uW at tt | 1.74 uW | | | not run | schematic |
 | monitor_trip | 0.74 to 0.86 V | 0.790 to 0.810 V | 0.790 to 0.810 V | 0.790 to 0.810 V | the ranges are 30 samples | schematic |
 | monitor_hysteresis | 0.08 to 0.16 V | 0.115 to 0.130 V | 0.106 to 0.121 V | 0.129 to 0.144 V | the ranges are 30 samples | schematic |
 | monitor_startup | at least 20 nA | 49.4 nA | 41.3 nA | 62.8 nA | not run | schematic |
 | loop_model, model_agreement | at most 2 codes, 10% | not built (pending) | | | | model |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (`signoff sim`, not yet in a CI run) | | | | RTL in Icarus |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 9.00 ns, 0.33 ns over the flow's slow and fast corners (`signoff sim`, not yet in a CI run) | | | | routed layout, OpenRCX parasitics, slow and fast Liberty |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | | RTL in Icarus |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 9.00 ns, 0.33 ns over the flow's slow and fast corners | | | | routed layout, OpenRCX parasitics, slow and fast Liberty |
 
 The project's own rows sit beside these, from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Source |
 |---|---|---|---|---|---|---|
-| bank_range | best code 4 to 27, lscale 1.2 and 0.8 | 1 and 18, pending | 0 and 12, pending | 5 and 25 | | schematic rectifier, extracted bank |
-| bank_range_nominal | best code 4 to 27 | 8 | 4 | 13 | | same |
-| held_step | at least 6 mV | 9.10 and 17.75 mV (0.8); none at 1.2 | 11.36 and 14.63 mV (0.8); none at 1.2 | 15.28, 12.14 (0.8), 23.49, 21.37 mV (1.2) | not run | schematic, extracted bank |
-| steady_state_drift | at most 10 mV | 0.019 mV | 0.117 mV | 0.016 mV | | same |
+| bank_range | best code 4 to 27, lscale 1.2 and 0.8 | 2 and 18, pending | 0 and 12, pending | 5 and 25 | | schematic rectifier, extracted bank |
+| bank_range_nominal | best code 4 to 27 | 8 | 4 | 14 | | same |
+| held_step | at least 6 mV | 10.65 and 16.98 mV (0.8); none at 1.2 | 14.44 and 11.74 mV (0.8); none at 1.2 | 15.48, 12.06 (0.8), 25.28, 18.50 mV (1.2) | not run | schematic, extracted bank |
+| steady_state_drift | at most 10 mV | 0.033 mV | 0.105 mV | 0.054 mV | | same |
 | strongarm_offset | 1 to 5 mV at tt | | | | 1.37 to 4.71 mV | schematic |
 | strongarm_offset_corners | 1 to 5 mV | 3.23 mV | 2.60 mV | 3.33 mV | | schematic |
 | hold_flat | -1 to 1 mV | -0.002 mV | 0.043 mV | -0.114 mV | | schematic |
 | hold_gain | at least 8 mV for 10 mV | 8.33 mV | 8.43 mV | 8.16 mV | | schematic |
 | hold_flat_mismatch, hold_gain_mismatch | -1 to 1 mV; at least 8 mV | | | | -0.30 to 0.56 mV; 8.02 to 8.89 mV | schematic |
 | ready_low_at_072, ready_high_at_090 | 1 | 1, 1 | 1, 1 | 1, 1 | not run | schematic; VREF before, with and after VDD, 10 us and 1 ms ramps |
-| limiter_clamp | at most 1.9 V | 2.38 V, pending | best code 0 at 0 dBm, no figure | 2.25 V, pending | | schematic |
-| stress_voltage | at most 1.95 V | 2.38 V (limiter shunt), pending | no figure | 2.25 V, pending | | schematic |
+| limiter_clamp | at most 1.9 V | 2.376 V, pending | 2.481 V (code 0), pending | 2.251 V, pending | | schematic |
+| stress_voltage | at most 1.95 V | 2.376 V (limiter shunt), pending | 2.481 V, pending | 2.251 V, pending | | schematic |
+| limiter_turn_on | at most 1.9 V | 2.507 V, pending | 2.624 V, pending | 2.374 V, pending | | schematic |
+| stress_turn_on | at most 1.95 V | 2.507 V (limiter shunt), pending | 2.624 V, pending | 2.374 V, pending | | schematic |
 | bank_bit_q (tuning_bank.toml) | at least 40 | 59.7 | 44.0 | 76.3 | not run | extracted bank, capacitance only |
 | bank_off_drain (tuning_bank.toml) | at least 0.3 V | 0.563 V | 0.440 V | 0.653 V | not run | extracted bank, capacitance only |
 | rectifier_store (rectifier.toml) | at least 1.0 V | 1.151 V | 1.022 V | 1.298 V | not run | extracted rectifier, capacitance only |
@@ -298,7 +301,7 @@ on one core a simulation.
 | loop | 25.8 minutes at tt with the coil at 0.8 times, 13.8 minutes of wall time with the two starts side by side (search, two steady states, two 6.5 us runs of the whole circuit); a coil limit whose start code falls outside the bank stops after its search |
 | sensitivity | 11.1 minutes at tt |
 | efficiency | 3.7 minutes at tt, 5.8 minutes at ss_cold |
-| stress | 1.7 minutes at tt |
+| stress | 2.8 minutes of wall time at tt: the search, the steady state and two device runs, then the four 600 ns turn-on runs side by side (about 25 seconds each) |
 | strongarm | 3.0 minutes for the 30 samples and the typical run at tt |
 | monitor | 3.3 minutes for the 30 samples at one corner |
 | differentiator | 11 seconds, and 4.9 minutes for the 30 samples at tt |
@@ -307,11 +310,12 @@ on one core a simulation.
 | rtl | 3 seconds (Icarus) |
 | flow | 78 seconds of wall time and 1.6 CPU-minutes (OpenROAD on two threads) |
 | tuning_bank.toml, rectifier.toml | 0.3 and 2.3 minutes for the spec checks (signoff's own report) |
-| pytest | about 9 minutes, nearly all of it the store test's four -20 dBm solves |
+| pytest | 9.3 minutes in the CI run at ffcf058, nearly all of it the store test's three -20 dBm solves (the two tests share one) |
 
-The CI run above took 30 minutes 20 seconds on eight cores and 217.8 CPU-minutes (`time .ci/run`), and a later one
-at commit 781abb6, with the same figures, 29 minutes 5 seconds and 207.1 CPU-minutes: at the plan's 30 minutes and
-over its 190 CPU-minutes; signoff/pending lists it. The loop bench's six runs and the harvest bench's three
+The CI run above, at commit ffcf058, took 29 minutes 9 seconds on eight cores and 213.9 CPU-minutes (`time
+.ci/run`, user time), and a second one at commit 38f0004, which adds the model's first cut and its tests, gave the same
+figures in 29 minutes 9 seconds and 213.4 CPU-minutes: at the plan's 30 minutes and over its 190 CPU-minutes;
+signoff/pending lists it. The loop bench's six runs and the harvest bench's three
 take about 105 and 41 CPU-minutes of it, against the plan's 105 for all whole-circuit runs; the searches and
 steady states take about 35 of their 30 and the mismatch runs about 18 of their 15.
 
