@@ -45,6 +45,11 @@ def shared_levels(vstore, error=0.0):
     return np.array([vstore * share + error for share in SHARES] + [vstore])
 
 
+def inner_precharge(levels):
+    """.ic terms for the rectifier's inner nodes at levels, in chain order."""
+    return " ".join(f"v(xrectifier.{node})={level:.6f}" for node, level in zip(INNER_NODES, levels))
+
+
 class Setup:
     """One corner's RF path: header and netlist from signoff, drive, load and coil."""
 
@@ -72,41 +77,49 @@ class Setup:
         return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
                    float(os.environ["SIGNOFF_VDD"]), dbm, load_ohm, lscale=lscale, **options)
 
+    def includes(self):
+        """Include lines of the corner, the cells, the coil and the wire loads."""
+        return (f".include {self.header}\n"
+                f".include {self.netlist}\n"
+                f".include {ROOT / 'spice' / 'coil.spice'}\n"
+                f".include {ROOT / 'spice' / 'wire_loads.spice'}")
+
+    def match(self, code):
+        """Coil, bank at code, rectifier with its wires, and the loop supply."""
+        bits = "\n".join(f"vbit{k} b{k} 0 {self.vdd if (code >> k) & 1 else 0}" for k in range(5))
+        return f"""* Match and rectifier
+xcoil rfin rfrec coil lscale={self.lscale}
+xbank rfin rfrec b0 b1 b2 b3 b4 vdd 0 tuning_bank
+xrectifier rfrec vstore 0 rectifier
+xrectifier_wires rfrec vstore 0 rectifier_wires
+vsupply vdd 0 {self.vdd}
+{bits}"""
+
     def deck(self, code, levels, probes=()):
         """Deck with the store held and every inner node fed at its level.
 
         levels holds the inner nodes in chain order and the store last.
         probes are extra control lines, which need every node saved.
         """
-        bits = "\n".join(f"vbit{k} b{k} 0 {self.vdd if (code >> k) & 1 else 0}" for k in range(5))
         feeds = "\n".join(
             f"vfeed_{node} level_{node} 0 {level:.6f}\n"
             f"rfeed_{node} level_{node} choke_{node} {FEED_OHM}\n"
             f"lfeed_{node} choke_{node} xrectifier.{node} {FEED_HENRY}"
             for node, level in zip(INNER_NODES, levels))
-        precharge = " ".join(f"v(xrectifier.{node})={level:.6f}" for node, level in zip(INNER_NODES, levels))
+        precharge = inner_precharge(levels)
         stop = self.settle_ns + self.window_ns
         window = f"from={self.settle_ns}n to={stop}n"
         measures = "\n".join(f"meas tran net_{node} avg i(vfeed_{node}) {window}\necho \"net_{node} = $&net_{node}\""
                              for node in INNER_NODES)
         saved = " ".join(["i(vhold)", "v(rfrec)"] + [f"i(vfeed_{node})" for node in INNER_NODES])
         return f"""* RF path at code {code}, store held at {levels[-1]:.4f} V
-.include {self.header}
-.include {self.netlist}
-.include {ROOT / 'spice' / 'coil.spice'}
-.include {ROOT / 'spice' / 'wire_loads.spice'}
+{self.includes()}
 
 * Antenna
 vantenna antenna 0 dc 0 sin(0 {source_amplitude(self.dbm):.6f} {FREQUENCY:.6g})
 rantenna antenna rfin {SOURCE_OHM}
 
-* Match and rectifier
-xcoil rfin rfrec coil lscale={self.lscale}
-xbank rfin rfrec b0 b1 b2 b3 b4 vdd 0 tuning_bank
-xrectifier rfrec vstore 0 rectifier
-xrectifier_wires rfrec vstore 0 rectifier_wires
-vsupply vdd 0 {self.vdd}
-{bits}
+{self.match(code)}
 
 * Store held, load beside it
 vhold vstore 0 {levels[-1]:.6f}
@@ -136,28 +149,18 @@ echo "swing_v = $&swing"
         Every DC node starts at its share of start_volts. The edge begins at
         TURN_ON_NS. probes are extra control lines, which need every node saved.
         """
-        bits = "\n".join(f"vbit{k} b{k} 0 {self.vdd if (code >> k) & 1 else 0}" for k in range(5))
         levels = shared_levels(start_volts)
-        precharge = " ".join(f"v(xrectifier.{node})={level:.6f}" for node, level in zip(INNER_NODES, levels))
+        precharge = inner_precharge(levels)
         amplitude = source_amplitude(self.dbm)
         edge = f"min(max((time - {TURN_ON_NS}n) / 1n, 0), 1)"
         return f"""* RF path switched on at code {code}, store from {start_volts:.3f} V
-.include {self.header}
-.include {self.netlist}
-.include {ROOT / 'spice' / 'coil.spice'}
-.include {ROOT / 'spice' / 'wire_loads.spice'}
+{self.includes()}
 
 * Antenna, amplitude raised over 1 ns
 bantenna antenna 0 v = {amplitude:.6f} * sin({2 * math.pi * FREQUENCY:.6g} * time) * {edge}
 rantenna antenna rfin {SOURCE_OHM}
 
-* Match and rectifier
-xcoil rfin rfrec coil lscale={self.lscale}
-xbank rfin rfrec b0 b1 b2 b3 b4 vdd 0 tuning_bank
-xrectifier rfrec vstore 0 rectifier
-xrectifier_wires rfrec vstore 0 rectifier_wires
-vsupply vdd 0 {self.vdd}
-{bits}
+{self.match(code)}
 
 * Store and load
 cstore vstore 0 2p
