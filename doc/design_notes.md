@@ -432,3 +432,25 @@ no -corner option on report_worst_slack, so the corner report walks find_timing_
 
 `no_corners = true` on the flow bench stopped `signoff validate` with "bench[].no_corners must be a string". The key
 takes the reason why no corner bears on the bench.
+
+## Logic: the cosim rule passed on a stale library
+
+A wrapper change that Verilator refused (PINMISSING) still left `make cosim` reporting success, because the rule's
+`test -s` found the previous build's tuner_cosim.so. The rule now deletes the library before it builds, so a failed
+build leaves nothing to find.
+
+## Logic: Icarus called a known concatenation unknown
+
+Icarus 12 and 13 report `$isunknown({code, code_out, track_a, track_b, latch})` as unknown when every part is known
+(reproduced with a small bench of its own). The reset test and the logic bench therefore test each output on its
+own.
+
+## Loop at ff_hot ends two codes off after the bank's clamps
+
+In the CI run at ffcf058 both loop starts at ff_hot ended 2 codes off the best code at both coil limits, where the
+earlier runs ended on it. The loop dithers over codes 24 to 27 around the best code 25 (coil at 0.8 times): the held
+steps past the best still read as rises (+5.98 mV for 25 to 26, +3.14 mV for 26 to 27) because the store drifts up by
+3 to 7 mV a cycle. Two scratch runs of `signoff sim signoff/trotank.toml loop --corner ff_hot --at lscale=0.8` split
+the change: the new tuner RTL with the old bank dithered over the same span and ended on 25 at cycle 12, and the old
+RTL with the new bank ended on 27. The clamps move the dither's phase at cycle 12, not its width. The drift is not
+fixed; loop_lock stays open in signoff/pending.
