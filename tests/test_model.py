@@ -1,6 +1,7 @@
 """Harvester model tests"""
 import dataclasses
 import math
+import re
 
 import pytest
 from scipy.optimize import brentq
@@ -127,6 +128,14 @@ def write_corner(folder, text, name="tt"):
     return folder
 
 
+def typical_with(key, value):
+    """The typical parameter file with one key's line replaced, or dropped when value is None."""
+    text = (model.PARAMETERS / "tt.toml").read_text()
+    line = re.compile(rf"^{key} = .*\n", re.MULTILINE)
+    assert line.search(text), f"no {key} in tt.toml"
+    return line.sub("" if value is None else f"{key} = {value}\n", text, count=1)
+
+
 def test_parameter_files_load():
     for corner in ("tt", "ss_cold", "ff_hot"):
         print(f"reading {corner}")
@@ -145,29 +154,25 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 
 def test_missing_value_fails(tmp_path):
-    text = (model.PARAMETERS / "tt.toml").read_text().replace("threshold_v = 0.31\n", "")
-    write_corner(tmp_path, text)
+    write_corner(tmp_path, typical_with("threshold_v", None))
     with pytest.raises(model.ModelError, match=r"\[diode\] has no threshold_v"):
         model.load_corner("tt", tmp_path)
 
 
 def test_text_value_fails(tmp_path):
-    text = (model.PARAMETERS / "tt.toml").read_text().replace("threshold_v = 0.31", 'threshold_v = "low"')
-    write_corner(tmp_path, text)
+    write_corner(tmp_path, typical_with("threshold_v", '"low"'))
     with pytest.raises(model.ModelError, match="is not a number"):
         model.load_corner("tt", tmp_path)
 
 
 def test_negative_current_scale_fails(tmp_path):
-    text = (model.PARAMETERS / "tt.toml").read_text().replace("mobility_cox = 7.78e-5", "mobility_cox = -7.78e-5")
-    write_corner(tmp_path, text)
+    write_corner(tmp_path, typical_with("mobility_cox", "-7.78e-5"))
     with pytest.raises(model.ModelError, match="must be positive"):
         model.load_corner("tt", tmp_path)
 
 
 def test_unknown_key_fails(tmp_path):
-    text = (model.PARAMETERS / "tt.toml").read_text().replace("slope = 1.1", "slope = 1.1\nslop = 1.1")
-    write_corner(tmp_path, text)
+    write_corner(tmp_path, typical_with("slope", "1.1\nslop = 1.1"))
     with pytest.raises(model.ModelError, match="unknown keys slop"):
         model.load_corner("tt", tmp_path)
 
@@ -181,12 +186,28 @@ def test_wrong_corner_name_fails(tmp_path):
 # Match and code search
 
 def test_bank_capacitance():
-    bank = model.Bank(bits=5, unit_f=10e-15, on_off_ratio=5.0, on_q=50.0, off_q=100.0, fixed_f=20e-15)
-    assert bank.capacitance(0) == pytest.approx(20e-15 + 31 * 2e-15)
-    assert bank.capacitance(31) == pytest.approx(20e-15 + 310e-15)
-    assert bank.capacitance(8) - bank.capacitance(7) == pytest.approx(8e-15)
+    bank = model.Bank(bits=5, base_f=50e-15, bit_f=(1e-15, 2e-15, 4e-15, 8e-15, 16e-15), base_s=1e-5,
+                      bit_s=(1e-6, 2e-6, -1e-6, 0.0, 4e-6))
+    assert bank.capacitance(0) == pytest.approx(50e-15)
+    assert bank.capacitance(31) == pytest.approx(81e-15)
+    assert bank.capacitance(8) - bank.capacitance(7) == pytest.approx(1e-15)
+    assert bank.conductance(5) == pytest.approx(1e-5)
     with pytest.raises(model.ModelError, match="outside the bank"):
         bank.capacitance(32)
+
+
+def test_short_bit_list_fails(tmp_path):
+    write_corner(tmp_path, typical_with("bit_f", "[1e-15, 2e-15]"))
+    with pytest.raises(model.ModelError, match="list of five"):
+        model.load_corner("tt", tmp_path)
+
+
+def test_written_file_reads_back(tmp_path):
+    corner = model.load_corner("tt")
+    (tmp_path / "tt.toml").write_text(model.corner_text(corner, "round trip", {("diode", "slope"): "a note"}))
+    again = model.load_corner("tt", tmp_path)
+    assert again == corner
+    assert "# a note\nslope = " in (tmp_path / "tt.toml").read_text()
 
 
 def test_power_budget_balances():
@@ -222,14 +243,14 @@ def test_fixed_capacitance_moves_best_code(units, shift):
     print(f"best code with {units} units more fixed capacitance")
     corner = model.load_corner("tt")
     nominal, _ = model.search(corner, 1.0, -10, 100e3)
-    bank = dataclasses.replace(corner.bank, fixed_f=corner.bank.fixed_f + units * corner.bank.unit_f)
+    bank = dataclasses.replace(corner.bank, base_f=corner.bank.base_f + units * corner.bank.bit_f[0])
     moved, _ = model.search(dataclasses.replace(corner, bank=bank), 1.0, -10, 100e3)
     assert abs(moved - (nominal + shift)) <= 1
 
 
 def test_best_code_on_bank_end_fails():
     corner = model.load_corner("tt")
-    bank = dataclasses.replace(corner.bank, fixed_f=400e-15)
+    bank = dataclasses.replace(corner.bank, base_f=corner.bank.base_f + 400e-15)
     with pytest.raises(model.ModelError, match="bank end"):
         model.search(dataclasses.replace(corner, bank=bank), 1.0, -10, 100e3)
 

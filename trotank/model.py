@@ -3,11 +3,11 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq, fsolve
+from scipy.optimize import brentq, fsolve, least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "model"
@@ -109,25 +109,30 @@ class Match:
 @dataclass(frozen=True)
 class Bank:
     bits: int
-    unit_f: float
-    on_off_ratio: float
-    on_q: float
-    off_q: float
-    fixed_f: float
+    base_f: float
+    bit_f: tuple
+    base_s: float
+    bit_s: tuple
 
     def capacitance(self, code):
-        """Bank capacitance: units of the on bits plus the off bits' units over the on/off ratio, plus the fixed part."""
+        """Bank capacitance C(code) = C_0 + sum of b_k dC_k over the bits that are on."""
         check_code(code, self.bits)
-        on = code
-        off = (1 << self.bits) - 1 - code
-        return self.fixed_f + self.unit_f * (on + off / self.on_off_ratio)
+        return self.base_f + sum(step for k, step in enumerate(self.bit_f) if (code >> k) & 1)
 
-    def conductance(self, code, omega):
-        """Bank loss as a shunt conductance omega C / Q of the on and off units."""
+    def conductance(self, code):
+        """Bank loss at the match frequency, G(code) = G_0 + sum of b_k dG_k, a shunt conductance."""
         check_code(code, self.bits)
-        on = code * self.unit_f
-        off = ((1 << self.bits) - 1 - code) * self.unit_f / self.on_off_ratio
-        return omega * (on / self.on_q + off / self.off_q)
+        return self.base_s + sum(step for k, step in enumerate(self.bit_s) if (code >> k) & 1)
+
+
+@dataclass(frozen=True)
+class Loop:
+    period_s: float
+    hold_gain: float
+    hold_offset_v: float
+    differentiator_tau_s: float
+    comparator_offset_v: float
+    noise_v: float
 
 
 @dataclass(frozen=True)
@@ -137,6 +142,7 @@ class Corner:
     rectifier: Rectifier
     match: Match
     bank: Bank
+    loop: Loop
 
 
 @dataclass(frozen=True)
@@ -173,12 +179,33 @@ def check_code(code, bits=5):
 
 # Parameter files
 
-SECTIONS = {"diode": Diode, "rectifier": Rectifier, "match": Match, "bank": Bank}
+SECTIONS = {"diode": Diode, "rectifier": Rectifier, "match": Match, "bank": Bank, "loop": Loop}
 # Values that may be zero; every other one must be positive
 MAY_BE_ZERO = {("rectifier", "pump_f"), ("rectifier", "well_f"), ("rectifier", "well_ohm"),
                ("rectifier", "rf_wire_f"), ("rectifier", "stage_store_f"), ("rectifier", "output_store_f"),
-               ("rectifier", "vstore_wire_f"), ("bank", "fixed_f"), ("match", "c1_f")}
+               ("rectifier", "vstore_wire_f"), ("match", "c1_f"), ("loop", "noise_v"),
+               ("loop", "comparator_offset_v")}
+# Values of either sign: a temperature, a flat hold's offset, and a bit's change of loss
+SIGNED = {("diode", "temperature_c"), ("loop", "hold_offset_v"), ("bank", "bit_s")}
 INTEGERS = {("rectifier", "stages"), ("bank", "bits")}
+# Values that are one number a bank bit
+PER_BIT = {("bank", "bit_f"), ("bank", "bit_s")}
+
+
+def check_number(path, name, key, value):
+    """One numeric value against its section's rules."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{path}: [{name}] {key} = {value!r} is not a number")
+    if (name, key) in INTEGERS and not isinstance(value, int):
+        raise ModelError(f"{path}: [{name}] {key} = {value!r} is not a whole number")
+    if (name, key) in SIGNED:
+        return value
+    if (name, key) in MAY_BE_ZERO:
+        if value < 0:
+            raise ModelError(f"{path}: [{name}] {key} = {value!r} is negative")
+    elif value <= 0:
+        raise ModelError(f"{path}: [{name}] {key} = {value!r} must be positive")
+    return value
 
 
 def read_section(path, table, name, cls):
@@ -195,19 +222,12 @@ def read_section(path, table, name, cls):
         if key not in section:
             raise ModelError(f"{path}: [{name}] has no {key}")
         value = section[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ModelError(f"{path}: [{name}] {key} = {value!r} is not a number")
-        if (name, key) in INTEGERS and not isinstance(value, int):
-            raise ModelError(f"{path}: [{name}] {key} = {value!r} is not a whole number")
-        if key == "temperature_c":
-            values[key] = value
-            continue
-        if (name, key) in MAY_BE_ZERO:
-            if value < 0:
-                raise ModelError(f"{path}: [{name}] {key} = {value!r} is negative")
-        elif value <= 0:
-            raise ModelError(f"{path}: [{name}] {key} = {value!r} must be positive")
-        values[key] = value
+        if (name, key) in PER_BIT:
+            if not isinstance(value, list) or len(value) != 5:
+                raise ModelError(f"{path}: [{name}] {key} = {value!r} is not a list of five numbers")
+            values[key] = tuple(check_number(path, name, key, item) for item in value)
+        else:
+            values[key] = check_number(path, name, key, value)
     return cls(**values)
 
 
@@ -226,6 +246,29 @@ def load_corner(corner, folder=PARAMETERS):
     if parts["bank"].bits != 5:
         raise ModelError(f"{path}: [bank] bits = {parts['bank'].bits}, the bank has 5")
     return Corner(corner, **parts)
+
+
+def corner_text(corner, title, notes):
+    """A parameter file for corner: the title line, then each section with a note above each value that has one."""
+    lines = [f"# {title}", "", f'corner = "{corner.name}"']
+    for name, cls in SECTIONS.items():
+        lines += ["", f"[{name}]"]
+        part = getattr(corner, name)
+        for field in fields(cls):
+            note = notes.get((name, field.name))
+            if note:
+                lines.append(f"# {note}")
+            value = getattr(part, field.name)
+            if isinstance(value, tuple):
+                text = "[" + ", ".join(f"{item:.6g}" for item in value) + "]"
+            elif isinstance(value, int):
+                text = str(value)
+            else:
+                text = f"{value:.6g}"
+                if "." not in text and "e" not in text:
+                    text += ".0"
+            lines.append(f"{field.name} = {text}")
+    return "\n".join(lines) + "\n"
 
 
 # Rectifier
@@ -380,7 +423,7 @@ def node_admittance(corner, code, input_ohm):
     """Admittance at RFREC: bank, fixed part and C_in of the rectifier beside 1/R_in."""
     omega = corner.match.omega()
     capacitance = corner.bank.capacitance(code) + corner.rectifier.input_capacitance()
-    conductance = corner.bank.conductance(code, omega) + (1 / input_ohm if input_ohm else 0.0)
+    conductance = corner.bank.conductance(code) + (1 / input_ohm if input_ohm else 0.0)
     return complex(conductance, omega * capacitance)
 
 
@@ -428,7 +471,7 @@ def match_point(corner, code, lscale, dbm, point):
     node_v = open_v / (1 + source * node_admittance(corner, code, point.input_ohm))
     coil_a = (open_v - node_v) / source
     coil_loss = 0.5 * abs(coil_a) ** 2 * coil_impedance(corner.match, lscale).real
-    bank_loss = 0.5 * amplitude ** 2 * corner.bank.conductance(code, omega)
+    bank_loss = 0.5 * amplitude ** 2 * corner.bank.conductance(code)
     available = available_power(dbm)
     source_ohm = corner.match.source_ohm
     impedance = network_input(corner, code, lscale, point.input_ohm)
@@ -452,6 +495,187 @@ def search(corner, lscale, dbm, load_ohm, report=None):
     if best in (BANK_CODES[0], BANK_CODES[-1]):
         raise ModelError(f"best code {best} is on a bank end")
     return best, points
+
+
+# Fits to block simulations
+
+# Diode law's current range over which the fit weighs every point alike
+FIT_FLOOR_A = 1e-12
+
+
+def fit_diode(start, volts, amps):
+    """Threshold, slope and current scale of the law fitted to a DC sweep, in log current."""
+    volts = np.asarray(volts, dtype=float)
+    amps = np.asarray(amps, dtype=float)
+    if len(volts) != len(amps) or len(volts) < 5:
+        raise ModelError(f"diode sweep of {len(volts)} voltages and {len(amps)} currents")
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(amps) <= 0):
+        raise ModelError("diode sweep must rise in voltage and in current at every step")
+    # Points under 1 pA are junction leakage and rounding, not the law
+    kept = amps > FIT_FLOOR_A
+    if np.count_nonzero(kept) < 5:
+        raise ModelError(f"diode sweep has {np.count_nonzero(kept)} points above 1 pA")
+    volts, amps = volts[kept], amps[kept]
+
+    def residual(values):
+        threshold, slope, scale = values
+        diode = replace(start, threshold_v=threshold, slope=slope, mobility_cox=math.exp(scale))
+        return np.log(diode.current(volts)) - np.log(amps)
+
+    solution = least_squares(residual, [start.threshold_v, start.slope, math.log(start.mobility_cox)],
+                             bounds=([-0.5, 0.5, -30.0], [1.5, 4.0, 5.0]))
+    if not solution.success:
+        raise ModelError(f"diode fit failed: {solution.message}")
+    threshold, slope, scale = solution.x
+    fitted = replace(start, threshold_v=float(threshold), slope=float(slope), mobility_cox=math.exp(scale))
+    worst = float(np.max(np.abs(residual(solution.x))))
+    return fitted, worst
+
+
+def pump_capacitance(rectifier, input_f):
+    """Pump-node capacitance from a measured C_in: C_in / N is Cc in series with C_pump."""
+    series = input_f / rectifier.stages
+    if not 0 < series < rectifier.coupling_f:
+        raise ModelError(f"C_in {1e15 * input_f:.1f} fF is not below N Cc = "
+                         f"{1e15 * rectifier.stages * rectifier.coupling_f:.1f} fF")
+    return series * rectifier.coupling_f / (rectifier.coupling_f - series)
+
+
+def fit_current_scale(diode, rectifier, amplitude_v, load_ohm, store_v):
+    """Current scale at which the model's output at one drive equals the transistors' store level."""
+    def gap(scale):
+        return rectify(replace(diode, mobility_cox=math.exp(scale)), rectifier, amplitude_v, load_ohm).output_v - store_v
+
+    low, high = math.log(diode.mobility_cox) - 6, math.log(diode.mobility_cox) + 6
+    if not gap(low) < 0 < gap(high):
+        raise ModelError(f"no current scale within e^6 of the DC fit gives {store_v:.4f} V")
+    return replace(diode, mobility_cox=math.exp(brentq(gap, low, high, xtol=1e-9)))
+
+
+# Loop
+
+# Run steps in a row that reverse before the tuner slows down (review case P3)
+REVERSALS_TO_SLOW = 4
+# Time steps of the store and D in one clock period
+STEPS_PER_PERIOD = 50
+RESET_CODE = 16
+MIDDLE = 0.5
+
+
+@dataclass(frozen=True)
+class Plant:
+    """The store's answer to each code at one drive: the level it settles to and its time constant."""
+    levels: tuple
+    taus: tuple
+
+    def best(self):
+        """Code of the highest level, a bank end allowed, since the loop can sit there."""
+        return pick_best(dict(enumerate(self.levels)))
+
+
+def plant(corner, lscale, dbm, load_ohm, store_f):
+    """Level V_final(code) and tau(code) = C_store (R_out || R_load) of every code."""
+    levels, taus = [], []
+    for code in BANK_CODES:
+        point = operate(corner, code, lscale, dbm, load_ohm)
+        levels.append(point.rectifier.output_v)
+        taus.append(settling(point.rectifier, corner.rectifier, load_ohm, store_f))
+    return Plant(tuple(levels), tuple(taus))
+
+
+class Tuner:
+    """The run mode of rtl/tuner.sv: one step a clock, a fall or a bank end reverses, slow after four reversals.
+
+    step() returns the next code and the clocks until the step after it.
+    """
+
+    def __init__(self, slow_clocks, code=RESET_CODE):
+        check_code(code)
+        self.slow_clocks = slow_clocks
+        self.code = code
+        self.up = True
+        self.primed = False
+        self.reversals = 0
+        self.slow = False
+
+    def clocks(self):
+        return self.slow_clocks if self.slow else 1
+
+    def step(self, rose):
+        keep = (not self.primed) or rose
+        up = self.up if keep else not self.up
+        if up and self.code == 31:
+            up = False
+        elif not up and self.code == 0:
+            up = True
+        reversed_here = up != self.up
+        if self.primed and rose and not reversed_here:
+            self.reversals = 0
+            self.slow = False
+        elif self.primed and reversed_here:
+            self.reversals += 1
+            if self.reversals >= REVERSALS_TO_SLOW:
+                self.slow = True
+        self.up = up
+        self.code += 1 if up else -1
+        self.primed = True
+        return self.code, self.clocks()
+
+
+def held_difference(loop, store_v, target_v, tau_s, window_s, steps):
+    """Store level after the window and D - VREF when B holds, from the store's first-order answer.
+
+    D follows the store through the differentiator's capacitor and decays to
+    VREF with tau_d: d(D - VREF)/dt = dV_store/dt - (D - VREF)/tau_d.
+    """
+    step_s = window_s / steps
+    decay = math.exp(-step_s / loop.differentiator_tau_s)
+    follow = math.exp(-step_s / tau_s)
+    difference = 0.0
+    for _ in range(steps):
+        new_v = target_v + (store_v - target_v) * follow
+        difference = difference * decay + (new_v - store_v)
+        store_v = new_v
+    return store_v, difference
+
+
+def run_loop(corner, answer, start_code, store_v, clocks, slow_clocks, seed=1, trace=None):
+    """The loop for a number of clocks from start_code and a store level; returns the code after them.
+
+    Each decision holds A as its step's clock rises and B half a clock before
+    the next step, so a slow step's window is N - 1/2 periods. B - A is the
+    held gain times D's change plus the flat hold's offset; the comparator says
+    "rose" when that, with its noise, passes its offset toward "fell".
+    """
+    loop = corner.loop
+    random = np.random.default_rng(seed)
+    tuner = Tuner(slow_clocks, start_code)
+    code = start_code
+    rose = False
+    clock = 0
+    while clock < clocks:
+        code, span = tuner.step(rose)
+        span = min(span, clocks - clock)
+        window_s = (span - MIDDLE) * loop.period_s
+        steps = max(1, round((span - MIDDLE) * STEPS_PER_PERIOD))
+        target, tau = answer.levels[code], answer.taus[code]
+        store_v, difference = held_difference(loop, store_v, target, tau, window_s, steps)
+        held = loop.hold_gain * difference + loop.hold_offset_v + loop.noise_v * random.standard_normal()
+        rose = held > loop.comparator_offset_v
+        # Rest of the last clock: the store goes on, D is reset
+        rest = MIDDLE * loop.period_s
+        store_v = target + (store_v - target) * math.exp(-rest / tau)
+        clock += span
+        if trace:
+            trace(clock, code, store_v, held, rose, tuner.slow)
+    return code
+
+
+def settle_errors(corner, answer, clocks, slow_clocks, seed=1):
+    """Distance from the best code after the given clocks, from every start code at its own level."""
+    best = answer.best()
+    return best, {start: abs(run_loop(corner, answer, start, answer.levels[start], clocks, slow_clocks, seed) - best)
+                  for start in BANK_CODES}
 
 
 # Command line

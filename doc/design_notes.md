@@ -454,3 +454,32 @@ steps past the best still read as rises (+5.98 mV for 25 to 26, +3.14 mV for 26 
 the change: the new tuner RTL with the old bank dithered over the same span and ended on 25 at cycle 12, and the old
 RTL with the new bank ended on 27. The clamps move the dither's phase at cycle 12, not its width. The drift is not
 fixed; loop_lock stays open in signoff/pending.
+
+## Model: parameters from block runs
+
+The model's first cut took hand values and fitted its diode's current scale and the pump-node capacitance to two
+figures, and read 0.735 V at -20 dBm against 0.293 V on transistors. The model bench (benches/model.py) now fits the
+diode law's threshold, slope and scale to a DC sweep of one rectifier diode (worst log error 0.072 at tt), takes the
+pump-node capacitance from the C_in of the rectifier alone at 0.75 V (183.8 fF at tt), refits only the current scale
+to that run's store level (the RF scale is 0.71 times the DC one at tt), and takes the bank's base and bit steps from an
+AC run at code 0 and each bit alone. The R_in it then predicts at 0.75 V is 4189 ohm against 4145 ohm measured. At
+-10 dBm into 100 kohm it reads 2.07%, 3.70% and 0.62% high at tt, ss_cold and ff_hot against the transistors at its
+own best code, and at -20 dBm into 10 Mohm it gives 0.353 V at tt against the sensitivity bench's 0.301 V.
+
+## Loop model: far starts and low drive
+
+The loop model (held B - A from the store's first-order answer through the differentiator, the comparator's offset
+and an estimate of the hold pair's noise, and the tuner's run mode with the slow step) shows two cases that the loop
+can't find:
+
+- With the coil at 1.2 times, codes 20 and up at tt leave the rectifier below its threshold: the store sits under 10
+  mV, a one-code step holds under 0.5 mV, and every step reads as a fall against the 3.2 mV designed offset. The loop
+  dithers where it starts, slow step or not (loop_model: 29, 31 and 25 codes at tt, ss_cold and ff_hot).
+- From reset at -20 dBm into 10 Mohm the store at code 16 falls by 13 mV a code with a 43 us time constant at tt. The
+  differentiator's own 12.4 us time constant holds at most about a sixth of that change, whatever the slow step's
+  length, so the loop dithers at 16 and 17 (loop_low_drive: 8, 12 and 1 codes).
+
+Attempt 1, in the model alone: four reversals start a scan of one step a clock that turns at the bank ends, a rise
+returns to tracking, and a full sweep without a rise turns to the slow step. It brought tt at 1.2 times to 6 codes but
+broke the 0.8 case (14 codes from code 0, where the scan met the flat low end first), and from reset at -20 dBm it
+ended on codes 1, 10 and 10 over three noise seeds (best 9). It is not in the RTL. Both rows stay open.
