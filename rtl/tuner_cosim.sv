@@ -2,7 +2,7 @@
 
 module tuner_cosim (
     input  logic [10:0] inputs,
-    output logic [7:0] outputs
+    output logic [12:0] outputs
 );
 
     tuner core (
@@ -13,7 +13,7 @@ module tuner_cosim (
         .mode     (inputs[5:4]),
         .code_in  (inputs[10:6]),
         .code     (outputs[4:0]),
-        .code_out (),
+        .code_out (outputs[12:8]),
         .track_a  (outputs[5]),
         .track_b  (outputs[6]),
         .latch    (outputs[7])

@@ -48,3 +48,22 @@ def test_missing_cycle_fails():
     run = figures([10, 11], [1.0, 2.0])
     with pytest.raises(KeyError):
         whole.held_step(run, 3, best=13, start=9)
+
+
+def test_loop_deck_loads_on_the_first_edge():
+    text = whole.deck("header.spice", "cells.spice", 1.8, 1.0, 9, [0.1] * 8, 2)
+    # mode 01 until the first fall, then run; code_in holds 9 (01001)
+    assert "vmode1 mode1 0 0" in text
+    assert "vmode0 mode0 0 pwl(0 1.8 500n 1.8 501n 0)" in text
+    assert "vcode0 code_in0 0 1.8" in text and "vcode1 code_in1 0 0" in text and "vcode3 code_in3 0 1.8" in text
+
+
+def test_tuner_lists_every_bit_of_the_wrapper():
+    # The wrapper has 11 inputs and 13 outputs; a short list would shift every bit
+    text = whole.tuner(1.8)
+    inputs = text.split("atuner [")[1].split("]")[0].split()
+    outputs = text.split("atuner [")[1].split("[")[1].split("]")[0].split()
+    assert inputs[5:7] == ["mode1_d", "mode0_d"] and len(inputs) == 11
+    assert outputs[:5] == [f"code_out{bit}_d" for bit in range(4, -1, -1)] and len(outputs) == 13
+    assert "code_out0 " not in text.split("adrive")[1]
+    assert "code_out0]" in whole.tuner(1.8, read_back=True).split("adrive")[1]

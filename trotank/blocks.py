@@ -269,6 +269,58 @@ echo "held_noise_v = $&held_noise"
 """
 
 
+def device_line(netlist_text, name, nodes):
+    """A transistor of the netlist under a new name and nodes, its model and sizes kept."""
+    lines = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if words and words[0].upper() == name.upper():
+            return " ".join([f"x{name.lower()}_copy", *nodes, *words[5:]])
+    raise BlockError(f"the netlist has no device {name}")
+
+
+def pair_noise_deck(header, netlist_text, vdd):
+    """The StrongARM's input pair and tail as a preamplifier with its drains held by resistors."""
+    devices = "\n".join([
+        device_line(netlist_text, "XMINP", ["drain_p", "inp", "tail", "0"]),
+        device_line(netlist_text, "XMINN", ["drain_n", "inn", "tail", "0"]),
+        device_line(netlist_text, "XMTAIL", ["tail", "vdd", "sink", "0"]),
+        device_line(netlist_text, "XMLIMIT", ["sink", "vdd", "0", "0"]),
+    ])
+    return f"""* StrongARM input pair as a preamplifier
+.include {header}
+vdd vdd 0 {vdd}
+vinp inp 0 0.8 ac 1
+vinn inn 0 0.8
+rloadp vdd drain_p 100k
+rloadn vdd drain_n 100k
+{devices}
+.control
+set num_threads=1
+noise v(drain_p, drain_n) vinp dec 20 1e6 1e10
+setplot noise1
+let density = inoise_spectrum[length(inoise_spectrum) - 1]
+let spot = sqrt(density)
+echo "pair_density_v = $&spot"
+.endc
+.end
+"""
+
+
+def pair_noise(header, netlist, vdd, folder):
+    """Input-referred noise density of the StrongARM's pair at 10 GHz, thermal, from .noise."""
+    text = pair_noise_deck(header, Path(netlist).read_text(), vdd)
+    value = ngspice.run(text, folder, "pair_noise", ["pair_density_v"], timeout=300)["pair_density_v"]
+    if not value > 0:
+        raise BlockError(f"pair noise density {value} must be positive")
+    return value
+
+
 def held_noise(header, netlist, vdd, folder):
     """RMS noise of B - A over the band that does not cancel, from .noise: an estimate for a clocked pair."""
     figures = ngspice.run(noise_deck(header, netlist, vdd), folder, "noise", ["held_noise_v"], timeout=300)

@@ -40,26 +40,41 @@ def held_step(figures, cycles, best, start):
     raise LoopError(f"the run from code {start} never stepped from {before} to {after}")
 
 
-def deck(header, netlist, vdd, lscale, start_code, levels, cycles, dbm=-10, load_ohm=100e3):
-    """Deck that loads start_code on the first clock edge and runs the loop for `cycles` edges.
+def tuner(vdd, read_back=False):
+    """Tuner logic from the analog nodes clock, reset, dec, done, mode1, mode0 and code_in0 to code_in4.
 
-    levels are the start code's steady-state levels of the rectifier's inner
-    nodes in chain order, store last, and precharge the whole circuit.
+    It drives the bank bits b0 to b4 and the phases, and with read_back also
+    code_out0 to code_out4; otherwise code_out stays on digital nodes.
     """
-    bits = "\n".join(f"vcode{k} code_in{k} 0 {vdd if (start_code >> k) & 1 else 0}" for k in range(5))
+    inputs = ["clock", "reset", "dec", "done", "mode1", "mode0"] + [f"code_in{k}" for k in range(5)]
+    digital = " ".join(f"{node}_d" for node in inputs)
+    driven = ["latch", "track_b", "track_a"] + [f"b{k}" for k in range(4, -1, -1)]
+    if read_back:
+        driven += [f"code_out{k}" for k in range(4, -1, -1)]
+    return f"""* Tuner logic
+* d_cosim maps the first node of each list to the top bit of its vector. A list
+* shorter than the vector is taken without an error and shifts every bit, so
+* each list names all 11 inputs and all 13 outputs.
+aread [{" ".join(inputs)}]
++ [{digital}] to_logic
+atuner [code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d mode1_d mode0_d done_d dec_d reset_d clock_d]
++ [code_out4_d code_out3_d code_out2_d code_out1_d code_out0_d latch_d track_b_d track_a_d b4_d b3_d b2_d b1_d b0_d]
++ tuner
+adrive [{" ".join(f"{node}_d" for node in driven)}] [{" ".join(driven)}] from_logic
+.model tuner d_cosim simulation="{ROOT / 'build' / 'cosim' / 'tuner_cosim.so'}"
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n"""
+
+
+def circuit(header, netlist, vdd, lscale, levels, dbm, load_ohm):
+    """Whole harvester with its antenna, coil, store, load, supply, reference, clock and reset.
+
+    levels are the steady-state levels of the rectifier's inner nodes in
+    chain order, store last, and precharge the whole circuit.
+    """
     ic = " ".join([f"v(vstore)={levels[-1]:.5f}"]
                   + [f"v(xtop.xrectifier.{node})={level:.5f}" for node, level in zip(INNER_NODES, levels)])
-    load_end = FIRST_EDGE_NS + PERIOD_NS // 2
-    # Each cycle's code after its rising edge, and B - A once B holds on the falling edge
-    cycles_text = "\n".join(
-        f"meas tran code_{k} find code at={FIRST_EDGE_NS + PERIOD_NS * k + CODE_AFTER_NS}n\n"
-        f"meas tran held_{k} find held at={FIRST_EDGE_NS + PERIOD_NS * k + HELD_AFTER_NS}n\n"
-        f"echo \"cycle_code_{k} = $&code_{k}\"\necho \"cycle_held_mv_{k} = $&held_{k}\""
-        for k in range(1, cycles + 1))
-    stop = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2 + 50
-    sample = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2
-    return f"""* Loop from code {start_code}, lscale {lscale}
-.include {header}
+    return f""".include {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'harvester.spice'}
 .include {ROOT / 'spice' / 'coil.spice'}
@@ -81,22 +96,38 @@ vreference reference 0 0.8
 rreference reference vref 10k
 vclock clock 0 pulse(0 {vdd} {FIRST_EDGE_NS}n 1n 1n {PERIOD_NS // 2 - 1}n {PERIOD_NS}n)
 vreset reset 0 pwl(0 {vdd} 5n {vdd} 6n 0 100n 0 101n {vdd})
+.ic {ic}"""
+
+
+def code_bits(start_code, vdd):
+    """Sources that hold code_in at start_code."""
+    return "\n".join(f"vcode{k} code_in{k} 0 {vdd if (start_code >> k) & 1 else 0}" for k in range(5))
+
+
+def deck(header, netlist, vdd, lscale, start_code, levels, cycles, dbm=-10, load_ohm=100e3):
+    """Deck that loads start_code on the first clock edge and runs the loop for `cycles` edges.
+
+    levels are the start code's steady-state levels of the rectifier's inner
+    nodes in chain order, store last, and precharge the whole circuit.
+    """
+    load_end = FIRST_EDGE_NS + PERIOD_NS // 2
+    # Each cycle's code after its rising edge, and B - A once B holds on the falling edge
+    cycles_text = "\n".join(
+        f"meas tran code_{k} find code at={FIRST_EDGE_NS + PERIOD_NS * k + CODE_AFTER_NS}n\n"
+        f"meas tran held_{k} find held at={FIRST_EDGE_NS + PERIOD_NS * k + HELD_AFTER_NS}n\n"
+        f"echo \"cycle_code_{k} = $&code_{k}\"\necho \"cycle_held_mv_{k} = $&held_{k}\""
+        for k in range(1, cycles + 1))
+    stop = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2 + 50
+    sample = FIRST_EDGE_NS + PERIOD_NS * cycles + PERIOD_NS // 2
+    return f"""* Loop from code {start_code}, lscale {lscale}
+{circuit(header, netlist, vdd, lscale, levels, dbm, load_ohm)}
 
 * Load the start code on the first edge, then run
-vload load 0 pwl(0 {vdd} {load_end}n {vdd} {load_end + 1}n 0)
-{bits}
+vmode1 mode1 0 0
+vmode0 mode0 0 pwl(0 {vdd} {load_end}n {vdd} {load_end + 1}n 0)
+{code_bits(start_code, vdd)}
 
-* Tuner logic
-* d_cosim maps the first node of each list to the top bit of its vector.
-aread [clock reset dec done load 0 code_in0 code_in1 code_in2 code_in3 code_in4]
-+ [clock_d reset_d dec_d done_d load_d low_d code_in0_d code_in1_d code_in2_d code_in3_d code_in4_d] to_logic
-atuner [code_in4_d code_in3_d code_in2_d code_in1_d code_in0_d low_d load_d done_d dec_d reset_d clock_d]
-+ [latch_d track_b_d track_a_d b4_d b3_d b2_d b1_d b0_d] tuner
-adrive [latch_d track_b_d track_a_d b4_d b3_d b2_d b1_d b0_d] [latch track_b track_a b4 b3 b2 b1 b0] from_logic
-.model tuner d_cosim simulation="{ROOT / 'build' / 'cosim' / 'tuner_cosim.so'}"
-.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
-.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.ic {ic}
+{tuner(vdd)}
 
 .control
 set num_threads=1

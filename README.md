@@ -47,7 +47,7 @@ made from that GDS by `$PYTHON_EXE layout/png.py build/layout/tuning_bank.gds do
 | harvester | spice/harvester.spice | The analog top: the five leaves and the estimated wire loads of the undrawn ones (spice/wire_loads.spice) |
 | well_junction | spice/well_junction.spice | The kit's p-well to deep n-well junction as two level-1 diodes, which ngspice can run in a transient |
 | coil | spice/coil.spice | 80 nH times lscale with the series resistance of Q = 20 at 900 MHz, off the core |
-| tuner | rtl/tuner.sv, rtl/tuner_cosim.sv | Search logic, test mode and phases, every flop cleared by reset; the wrapper has one input and one output vector for d_cosim, and leaves code_out open |
+| tuner | rtl/tuner.sv, rtl/tuner_cosim.sv | Search logic, test mode and phases, every flop cleared by reset; the wrapper has one input and one output vector for d_cosim, with code_out in the output's top five bits |
 
 ### Ports
 
@@ -113,6 +113,60 @@ stops early or a final line that it can't read fails the bench and prints neithe
 
 tests/faults/tuner_top_end.patch is the planted logic fault: the search no longer turns at the top of the bank, so
 code 31 steps to 0. logic_bench must catch it (38 failures).
+
+### Test mode
+
+A tester loads a start code, freezes the loop, steps the code one place a clock, lets the loop run until it locks and
+reads the code back on code_out. You drive mode[1:0] and code_in[4:0] on clk's fall, and each rise of clk takes them.
+code_out is the bank's code itself, so what you read is what the bank holds.
+
+| mode[1:0] | Mode | At each rise of clk | up | primed |
+|---|---|---|---|---|
+| 00 | run | The code steps one place in the search's direction | From dec | 1 |
+| 01 | load | The code takes code_in | 1 | 0 |
+| 10 | freeze | The code holds | Held | 0 |
+| 11 | step | The code steps up by one, from 31 to 0 | Held | 0 |
+
+Because load sets the direction up and freeze and step clear primed, the first run clock after the sequence steps up
+with no decision behind it, and the comparator judges each run step after that.
+
+| Signal | Direction | When, relative to clk |
+|---|---|---|
+| clk | input | 2 MHz, 50% duty, 1 ns edges. Each rise takes mode and code_in |
+| mode[1:0] | input | Change it on clk's fall, 250 ns from either rise; the flow times it from the fall. Before the first rise after reset, hold it from reset |
+| code_in[4:0] | input | As mode; it matters only on a rise in load mode |
+| code_out[4:0] | output | Changes just after clk's rise, with the bank's bits: 1.52 ns in the whole-circuit run, which is the delay of the XSPICE bridges, not of the routed gates. The flow holds every output, code_out among them, to 400 ns after the rise at its slow and fast corners, so read it from 400 ns after a rise until the next rise; the bench reads it 450 ns after the rise |
+
+The bench test_mode (`signoff sim signoff/trotank.toml test_mode --corner tt`, benches/test_mode.py with
+trotank/testmode.py) runs this sequence on the whole circuit at -10 dBm into 100 kohm with the coil at 1.0 times. It
+finds the best code by the rectifier current at a store of 0.9 V, loads five codes below it, precharges the whole
+circuit to that code's steady state and runs seven clocks. Reset is released at 101 ns, before the first rise.
+
+| Clock | Rise | mode[1:0] | code_in | code_out expected | code_out read, 450 ns after the rise |
+|---|---|---|---|---|---|
+| 1 | 250 ns | 01 load (from reset) | 3 | 3 | 3 |
+| 2 | 750 ns | 10 freeze (from 500 ns) | 3 | 3 | 3 |
+| 3 | 1250 ns | 11 step (from 1000 ns) | 3 | 4 | 4 |
+| 4 | 1750 ns | 11 step | 3 | 5 | 5 |
+| 5 | 2250 ns | 11 step | 3 | 6 | 6 |
+| 6 | 2750 ns | 00 run (from 2500 ns) | 3 | the bank's code | 7, first run step, no decision |
+| 7 | 3250 ns | 00 run | 3 | the bank's code, within 1 of the best code 8 | 8, climbed on the comparator's decision |
+
+A read-back is wrong if code_out differs from the expected code or from the bank's bits, or if any bit lies more than
+a tenth of the supply from a rail. The start code sits five codes below the best code, since a start that wraps from
+31 to 0 would need about ten more run clocks to reach the best code; the wrap is checked in the logic bench
+(Modes case). The current search's code is the steady-state search's at typical: both gave code 8 (11.96 uA at 0.9
+V against 11.88 uA at code 7; 1.1098 V in steady state against 1.1046 V at code 9 and 1.0950 V at code 7), and the
+current search saves about 3.5 CPU-minutes.
+
+| Row | Figure | Limit | tt | Source |
+|---|---|---|---|---|
+| test_mode_reads | test_reads_wrong | 0 | 0 of 7 | schematic rectifier and loop blocks, extracted bank, tuner RTL in Verilator |
+| test_mode_lock | lock_code_error | at most 1 code | 0 (code 8 read back, best code 8) | same |
+| | code_out_delay_ns | none | 1.52 ns | XSPICE bridge models |
+
+These figures come from one `signoff sim` run at tt outside CI; the corners, the extracted rectifier and mismatch
+are not run for this bench.
 
 ## Logic flow
 
@@ -299,6 +353,7 @@ on one core a simulation.
 |---|---|
 | harvest | 13.8 minutes at ss_cold (12 us of the whole circuit from reset) |
 | loop | 25.8 minutes at tt with the coil at 0.8 times, 13.8 minutes of wall time with the two starts side by side (search, two steady states, two 6.5 us runs of the whole circuit); a coil limit whose start code falls outside the bank stops after its search |
+| test_mode | 6.4 minutes at tt: 1.3 for the current search (15 runs), 0.9 for the loaded code's steady state (10 runs) and 4.2 for 3.71 us of the whole circuit |
 | sensitivity | 11.1 minutes at tt |
 | efficiency | 3.7 minutes at tt, 5.8 minutes at ss_cold |
 | stress | 2.8 minutes of wall time at tt: the search, the steady state and two device runs, then the four 600 ns turn-on runs side by side (about 25 seconds each) |

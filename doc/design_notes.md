@@ -394,6 +394,60 @@ ff_hot, and the comparator's reference node moved from 0.13 to 0.41 V as the sto
 ngspice's BSIM4 parameter check stopped runs with an nfet_01v8 of 0.42/20; keep long devices at 8 um or less. limiter_clamp,
 stress_voltage, limiter_turn_on and stress_turn_on stay open.
 
+## Held-gate limiter
+
+A held-gate limiter was tried as a leaf of its own on vstore and vss beside the rectifier, in a scratch copy of the
+project, with the rectifier's soft limiter kept. It is not in the design. A pfet M1 (16/0.5) with its source on the store and its gate on a held node, hold, feeds the diode M3
+(2/0.5) of a 1:20 mirror into the shunt MS (40/0.5). M2 (0.42/4), with its gate on hold as well, takes M1's first tens
+of nanoamperes, so the shunt stays off below the trip. The hold node is a pfet diode MR (1/1) to ground fed by the
+leakage of MF (0.42/8, held off), about 0.6 V, with a capacitive divider (CT 0.4 pF from the store, CB 0.6 pF to
+ground) that lifts it to 0.4 of the store during a start from 0 V, where the leakage can't charge it in time.
+
+| Figure | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Store at 0 dBm, load open (stress.store_v) | schematic, stress bench | 1.609 V | 1.767 V (code 0) | 1.379 V (code 6) |
+| Largest device voltage, settled (stress.device_v) | schematic, stress bench | 1.823 V (bank X40, VGD) | 1.767 V (soft limiter XMLS, VDS) | 1.997 V (bank X59, VDS, supply 1.98 V) |
+| Turn-on peak from 0 V | schematic, stress bench | 1.708 V | 1.823 V | 1.543 V |
+| Turn-on peak from 1.1 V (stress.turn_on_v) | schematic, stress bench | 1.940 V | 2.180 V | 1.519 V |
+| Shunt current 70 uA at | schematic, block bench | 1.604 V | 1.764 V | 1.370 V |
+| Limiter current at 1.0 V | schematic, block bench | 0.045 nA | 0.004 nA | 95 nA |
+| Limiter current at 1.18 V | schematic, block bench | 2.4 nA | 0.03 nA | 5.5 uA |
+
+The stress figures come from `signoff sim signoff/trotank.toml stress --corner CORNER`; the block bench is the
+limiter alone on a swept store (DC), and on 5.7 V behind 55 kohm into 2.5 pF for the turn-on. Nothing here is over
+mismatch, and nothing is extracted. limiter_turn_on is missed at tt and ss_cold (the start from 1.1 V), stress_turn_on at ss_cold,
+stress_voltage and stress_turn_on at ff_hot by the bank's off switch (its own figure, not the limiter's), and the
+leakage requirement at ff_hot, so the limiter does not meet its requirements yet.
+
+Failures met on the way, each with its cause and fix:
+
+- The turn-on from 1.1 V started the limiter's inner nodes at 0 V, since the deck ran with uic and set only the
+  rectifier's nodes. With hold at 0 V the shunt drew milliamperes from a store parked at 1.1 V. The trial's turn-on
+  deck started from an operating point with the store and the rectifier's nodes forced instead. A limiter with inner
+  nodes of its own needs that change in trotank/rfpath.py; the soft limiter's two stack nodes start at their shares.
+- A feed of two long pfets with their gates on ground carried 1.5 nA at 1.0 V at tt and 5.7 nA at ff_hot, over the
+  leakage row, and lifted hold to 1.4 V. The feed is now one pfet held off, whose leakage puts hold at 0.59 V (tt),
+  0.65 V (ss_cold) and 0.49 V (ff_hot) at a store of 1.25 V.
+- Fed by leakage, hold comes up in microseconds, so from an empty store the shunt turned on near 1.0 V and held the
+  store there. CT and CB lift hold with the store. With a ratio of 0.25 the start from 0 V settled at 1.32 V at tt,
+  and with 0.4 at 1.63 V.
+- The same divider lifts hold by 0.4 of every fast rise, so from a store parked at 1.1 V the trip moves up by about
+  0.3 V: the block bench peaked at 2.08 V (tt) and 2.31 V (ss_cold) with M1 at 4 um. M1 at 16 um and M3 at 2 um cut
+  the delay of the shunt's gate and gave 1.96 and 2.19 V; the stress bench gives 1.940 V at tt. A ratio of 0.1 meets
+  this start (1.78 V at tt) and fails the start from 0 V (1.11 V at tt). The two starts need a divider that acts only
+  below about 0.6 V of hold, which is not built.
+- At ff_hot the pfet diode's threshold and M1's fall together, so hold is 0.1 V lower and the trip 0.23 V lower than
+  at tt: the limiter carries 5.5 uA at 1.18 V and 95 nA at 1.0 V. Every hold node made here from one kind of device
+  moves the same way as M1's threshold over the corners (a pfet diode on leakage 0.59 to 0.75 V, an nfet diode on a
+  fixed current 0.28 to 0.42 V, a string of a pfet and two nfet diodes within 4 mV but at two thirds of the store).
+  The window that the rows leave for hold is 0.67 to 0.74 V at every corner with an 80 um single shunt, so hold needs
+  a reference that rises with temperature against M1's falling threshold, or a trim.
+
+The bound: a hold node that sets the trip within the rows at every corner must hold within about 35 mV from ss_cold to
+ff_hot, where every diode or leakage reference built from the kit's devices moves by 0.1 to 0.16 V, and it must also
+be right within 30 ns of a start from 0 V, which a node fed by under 1 nA at 1.0 V can't reach without a divider
+that then moves it on every fast rise. The trial also showed that at ff_hot the bank's own off switch (X59, drain to source) reaches 1.997 V with the store clamped at 1.379 V and the supply at 1.98 V, so stress_voltage needs a change in the bank as well as a limiter. limiter_clamp, stress_voltage, limiter_turn_on and stress_turn_on stay open.
+
 ## Extracted rectifier with its wells moved the best code to the bank's end
 
 A trial outside the project's benches (a scratch generator, not kept) added the well junctions and the 150 ohm
@@ -483,3 +537,20 @@ Attempt 1, in the model alone: four reversals start a scan of one step a clock t
 returns to tracking, and a full sweep without a rise turns to the slow step. It brought tt at 1.2 times to 6 codes but
 broke the 0.8 case (14 codes from code 0, where the scan met the flat low end first), and from reset at -20 dBm it
 ended on codes 1, 10 and 10 over three noise seeds (best 9). It is not in the RTL. Both rows stay open.
+
+## d_cosim took a short output list without an error
+
+When code_out joined the wrapper's output vector, which grew from 8 to 13 bits, a deck that still listed the old 8
+output nodes ran with no error or warning, and its bank read codes 10 and 2 where the logic held 17 and 16. d_cosim
+fills the vector from its top bit, so each node took the bit five places above its own. Every deck that instances the
+wrapper (trotank/whole.py, benches/harvest.sp, benches/power.sp) now lists all 13 outputs, with code_out left on
+digital nodes where nothing reads it, and tests/test_whole.py counts the lists that whole.py writes.
+
+## Test mode: the steady-state search spent half the bench's budget
+
+The first test-mode run at tt took 10.7 CPU-minutes against its 10. The steady-state search took 4.8 of them (the
+current search, then three steady states in 40 runs of the RF path), the loaded code's steady state from code 7's
+levels took 1.3, and 4.2 us of the whole circuit took 4.7. Both searches gave code 8, so the bench now takes the best
+code from the current search alone, starts the loaded code's steady state from the 0.9 V probe level (10 runs, the
+same 0.8982 V), and ends after two run clocks, the second of which climbs onto the best code on the comparator's
+decision. It takes 6.4 CPU-minutes.
