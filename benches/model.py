@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench"""
+import math
 import os
 import sys
 from dataclasses import replace
@@ -69,18 +70,22 @@ def fitted_corner(setting, report):
     held = blocks.differentiator_figures(header, netlist, folder)
     report("StrongARM")
     comparator = blocks.strongarm_figures(header, netlist, folder)
-    report("held-pair noise")
-    noise_v = blocks.held_noise(header, netlist, vdd, folder)
+    report("held-pair and comparator noise")
+    hold_noise_v = blocks.held_noise(header, netlist, vdd, folder)
+    # The pair integrates for about the comparator's delay, so its noise band is 1 / (4 delay)
+    pair_density = blocks.pair_noise(header, netlist, vdd, folder)
+    pair_noise_v = pair_density * math.sqrt(1 / (4e-9 * comparator["delay_ns"]))
+    noise_v = math.hypot(hold_noise_v, pair_noise_v)
     loop = model.Loop(period_s=base.loop.period_s, hold_gain=held["step_up_mv"] / 10.0,
                       hold_offset_v=held["step_flat_mv"] * 1e-3, differentiator_tau_s=held["tau_us"] * 1e-6,
                       comparator_offset_v=comparator["offset_mv"] * 1e-3, noise_v=noise_v)
     report(f"  held gain {loop.hold_gain:.3f}, flat {1e3 * loop.hold_offset_v:.3f} mV, "
            f"tau {1e6 * loop.differentiator_tau_s:.2f} us, offset {1e3 * loop.comparator_offset_v:.2f} mV, "
-           f"noise {1e3 * noise_v:.3f} mV rms")
+           f"noise {1e3 * noise_v:.3f} mV rms ({1e3 * hold_noise_v:.3f} hold pair, {1e3 * pair_noise_v:.3f} comparator)")
     notes[("loop", "hold_gain")] = "Held B - A over a 10 mV store step, the differentiator's bench"
     notes[("loop", "comparator_offset_v")] = "Designed offset toward fell, the StrongARM's bench"
-    notes[("loop", "noise_v")] = ("Estimate from .noise of the hold pair tracking, 1 MHz to 10 GHz; "
-                                  "the StrongARM's own input noise is not in it")
+    notes[("loop", "noise_v")] = ("Estimate from .noise, not a clocked noise analysis: the hold pair tracking over "
+                                  "1 MHz to 10 GHz, and the StrongARM's pair at 10 MHz over 1 / (4 delay)")
 
     corner = replace(base, diode=diode, rectifier=rectifier, bank=bank, loop=loop)
     return corner, notes

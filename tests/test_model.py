@@ -268,3 +268,15 @@ def test_command_line_prints_figures(capsys):
 def test_command_line_reports_missing_corner(capsys, tmp_path):
     assert model.main(["--corner", "tt", "--parameters", str(tmp_path)]) == 1
     assert "no parameter file" in capsys.readouterr().err
+
+
+def test_command_line_runs_the_loop(capsys):
+    assert model.main(["--corner", "tt", "--lscale", "0.8", "--code", "18", "--loop", "14", "--clocks", "12"]) == 0
+    out = capsys.readouterr().out
+    assert "clock   12:" in out
+    assert "\nloop_final_code = " in out
+
+
+def test_command_line_refuses_a_start_outside_the_bank(capsys):
+    assert model.main(["--corner", "tt", "--loop", "40"]) == 1
+    assert "outside the bank" in capsys.readouterr().err

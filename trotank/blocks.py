@@ -304,18 +304,23 @@ rloadn vdd drain_n 100k
 set num_threads=1
 noise v(drain_p, drain_n) vinp dec 20 1e6 1e10
 setplot noise1
-let density = inoise_spectrum[length(inoise_spectrum) - 1]
-let spot = sqrt(density)
+* Twenty points a decade from 1 MHz put 10 MHz at index 20
+let spot = real(inoise_spectrum[20])
+let spot_hz = real(frequency[20])
 echo "pair_density_v = $&spot"
+echo "pair_density_hz = $&spot_hz"
 .endc
 .end
 """
 
 
 def pair_noise(header, netlist, vdd, folder):
-    """Input-referred noise density of the StrongARM's pair at 10 GHz, thermal, from .noise."""
+    """Input-referred noise density of the StrongARM's pair at 10 MHz in V per root hertz, from .noise."""
     text = pair_noise_deck(header, Path(netlist).read_text(), vdd)
-    value = ngspice.run(text, folder, "pair_noise", ["pair_density_v"], timeout=300)["pair_density_v"]
+    figures = ngspice.run(text, folder, "pair_noise", ["pair_density_v", "pair_density_hz"], timeout=300)
+    if abs(figures["pair_density_hz"] - 1e7) > 1e3:
+        raise BlockError(f"pair noise read at {figures['pair_density_hz']:.4g} Hz, not 10 MHz")
+    value = figures["pair_density_v"]
     if not value > 0:
         raise BlockError(f"pair noise density {value} must be positive")
     return value

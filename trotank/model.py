@@ -709,6 +709,10 @@ def main(argv=None):
     parser.add_argument("--code", type=int, default=16)
     parser.add_argument("--store", type=float, default=2e-12, help="store capacitance in farad")
     parser.add_argument("--search", action="store_true", help="also find the best code")
+    parser.add_argument("--loop", type=int, default=None, metavar="START", help="run the loop from a start code")
+    parser.add_argument("--clocks", type=int, default=40, help="clocks of the loop run")
+    parser.add_argument("--slow", type=int, default=8, help="clocks of a slow step")
+    parser.add_argument("--empty", action="store_true", help="start the loop with the store at 0 V")
     parser.add_argument("--parameters", default=str(PARAMETERS), help="folder of the corner files")
     options = parser.parse_args(argv)
 
@@ -726,6 +730,19 @@ def main(argv=None):
                 report(f"  code {code:2d}: {candidate.rectifier.output_v:.4f} V, {candidate.efficiency_pct():.3f}%")
             print(f"best_code = {best}")
             print(f"best_eff_pct = {points[best].efficiency_pct():.3f}")
+        if options.loop is not None:
+            check_code(options.loop)
+            report(f"loop from code {options.loop} for {options.clocks} clocks")
+            answer = plant(corner, options.lscale, options.dbm, options.load, options.store)
+            start_v = 0.0 if options.empty else answer.levels[options.loop]
+
+            def trace(clock, code, store_v, held, rose, slow):
+                report(f"  clock {clock:4d}: code {code:2d}, store {store_v:.4f} V, held {1e3 * held:+7.3f} mV, "
+                       f"{'rose' if rose else 'fell'}{', slow' if slow else ''}")
+
+            end = run_loop(corner, answer, options.loop, start_v, options.clocks, options.slow, trace=trace)
+            print(f"loop_best_code = {answer.best()}")
+            print(f"loop_final_code = {end}")
     except ModelError as error:
         print(f"model error: {error}", file=sys.stderr)
         return 1
