@@ -2,6 +2,7 @@
 """Model bench"""
 import math
 import os
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -13,8 +14,15 @@ LOOP_CYCLES = 40
 LOW_DRIVE_CYCLES = 600
 STORE_F = 2e-12
 LSCALES = (0.8, 1.2)
-# Clocks of a slow step, as rtl/tuner.sv sets it
-SLOW_CLOCKS = 8
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def slow_step_clocks():
+    """The tuner's SLOW_STEP_CLOCKS, read from rtl/tuner.sv, so the model's tuner is the built one."""
+    match = re.search(r"parameter\s+int\s+SLOW_STEP_CLOCKS\s*=\s*(\d+)", (ROOT / "rtl" / "tuner.sv").read_text())
+    if not match:
+        raise model.ModelError("rtl/tuner.sv has no SLOW_STEP_CLOCKS parameter")
+    return int(match.group(1))
 
 
 def report(line):
@@ -93,8 +101,9 @@ def fitted_corner(setting, report):
 
 def main():
     setting = environment()
+    slow_clocks = slow_step_clocks()
     name = setting["corner"]
-    report(f"model bench at {name}")
+    report(f"model bench at {name}, slow step of {slow_clocks} clocks")
     corner, notes = fitted_corner(setting, report)
     path = Path(setting["dir"]) / f"{name}.toml"
     path.write_text(model.corner_text(
@@ -121,7 +130,7 @@ def main():
     worst = 0
     for lscale in LSCALES:
         answer = model.plant(corner, lscale, -10, 100e3, STORE_F)
-        loop_best, errors = model.settle_errors(corner, answer, LOOP_CYCLES, SLOW_CLOCKS)
+        loop_best, errors = model.settle_errors(corner, answer, LOOP_CYCLES, slow_clocks)
         far = max(errors, key=lambda start: (errors[start], abs(start - loop_best)))
         report(f"loop at lscale {lscale}: best code {loop_best}, worst start {far} ends {errors[far]} off; "
                f"errors {' '.join(str(errors[start]) for start in model.BANK_CODES)}")
@@ -131,7 +140,7 @@ def main():
     # From reset at low drive
     answer = model.plant(corner, 1.0, -20, 10e6, STORE_F)
     low_best = answer.best()
-    end = model.run_loop(corner, answer, model.RESET_CODE, 0.0, LOW_DRIVE_CYCLES, SLOW_CLOCKS)
+    end = model.run_loop(corner, answer, model.RESET_CODE, 0.0, LOW_DRIVE_CYCLES, slow_clocks)
     report(f"from reset at -20 dBm into 10 Mohm: best code {low_best}, code {end} after {LOW_DRIVE_CYCLES} clocks")
     print(f"low_drive_error = {abs(end - low_best)}")
 

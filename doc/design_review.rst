@@ -183,8 +183,14 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
    * - P3
      - At -20 dBm the loop reads every step as a fall.
      - serious
-     - Not built: the slow step belongs with the model. The tuner's step enable is where it will act.
-     - Pending with the model.
+     - After four falls in a row the tuner steps only every SLOW_STEP_CLOCKS clocks (8 until the model sizes it),
+       holds A from the step and B until the fall of the last clock, and returns to one step a clock on a rise; load,
+       freeze, step mode and reset leave the slow step (README, "Tuner logic").
+     - The logic bench checks the mode, its window and a slow store from reset at 16 with the best at 13, which the
+       tuner reaches and the plain search does not (row logic_bench). On transistors, the loop bench at tt with the
+       coil at 0.8 times takes the slow step at its dither and still ends one code off (README, "Tuner logic"). Open:
+       N is not yet sized by the model, and no run from reset at -20 dBm has been made, on the model or on
+       transistors.
    * - P4
      - The rows ask for most of CI's CPU time.
      - serious

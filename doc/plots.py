@@ -87,15 +87,19 @@ def load(folder):
     for name in CORNERS:
         corner = model.load_corner(name)
         report(f"output against load at {name}")
-        axis.plot(loads, [best_point(corner, -10, load_ohm).rectifier.output_v for load_ohm in loads],
-                  color=COLOURS[name], label=f"model {name}")
+        volts = np.array([best_point(corner, -10, load_ohm).rectifier.output_v for load_ohm in loads])
+        clamped = volts > 1.9
+        axis.plot(loads[~clamped], volts[~clamped], color=COLOURS[name], label=f"model {name}")
+        axis.plot(loads[clamped], volts[clamped], color=COLOURS[name], linestyle=":")
     axis.plot([100e3], [OUTPUT_POINT_100K], "o", color=COLOURS["tt"], mfc="none", label="transistors tt")
     axis.set_xscale("log")
     axis.set_xlabel("load (ohm)")
     axis.set_ylabel("DC output at -10 dBm (V)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
-    save(fig, folder / "load.png", "Model, best code at each load. Circle: transistors, CI run at ffcf058.")
+    axis.axhline(1.9, color="0.5", linestyle=":", linewidth=1)
+    save(fig, folder / "load.png", "Model, best code at each load; dotted past 1.9 V, where the unmodelled limiter "
+                                   "holds the store. Circle: transistors, CI run at ffcf058.")
 
 
 def lock_clocks(corner, answer, start, best, clocks=40):

@@ -10,6 +10,9 @@ tuner bench: 3 failures in 809540 checks
 /work/benches/tuner_tb.sv:452: $finish called at 134800000 (1ps)
 """
 
+# Unknown outputs of the reset test when reset leaves the reversal count alone
+UNRESET_COUNT_UNKNOWNS = 6
+
 RESET_OUTPUT = """UNKNOWN at 100.5 ns, clock low at release: latch is x
 UNKNOWN at 100.5 ns, clock low at release: track_a is x
 first clock edge at 250 ns, 720 samples
@@ -76,11 +79,16 @@ def test_bench_line_is_no_reset_line():
 
 
 def flag_without_reset(folder):
-    """A copy of the tuner whose done-clocked flag is cleared by the clock alone."""
+    """A copy of the tuner whose done-clocked flag is cleared by the clock and the slow window alone."""
+    return tuner_with(folder, "assign clear = clk || holding || !rst_n;", "assign clear = clk || holding;")
+
+
+def tuner_with(folder, old, new):
+    """A copy of the tuner with one passage changed."""
     text = logic.RTL[0].read_text()
-    assert "assign clear = clk || !rst_n;" in text
+    assert text.count(old) == 1
     copy = folder / "tuner.sv"
-    copy.write_text(text.replace("assign clear = clk || !rst_n;", "assign clear = clk;"))
+    copy.write_text(text.replace(old, new))
     return copy
 
 
@@ -94,6 +102,33 @@ def test_reset_test_finds_the_unreset_flag(tmp_path):
     text = logic.simulate(logic.RESET_TEST, tmp_path, "reset", sources=[flag_without_reset(tmp_path)],
                           report=lambda line: None)
     assert logic.parse_reset(text) == 2
+
+
+def test_reset_test_finds_the_unreset_reversal_count(tmp_path):
+    # The count sets the slow window, so track_b and latch stay unknown from release to the first edge
+    copy = tuner_with(tmp_path, "            reversals <= 3'd0;\n            elapsed   <= '0;\n        end else if (mode",
+                      "            elapsed   <= '0;\n        end else if (mode")
+    text = logic.simulate(logic.RESET_TEST, tmp_path, "reset", sources=[copy], report=lambda line: None)
+    assert logic.parse_reset(text) == UNRESET_COUNT_UNKNOWNS
+
+
+def test_bench_passes_the_tuner(tmp_path):
+    text = logic.simulate(logic.BENCH, tmp_path, "bench", report=lambda line: None)
+    assert logic.parse_bench(text) == 0
+
+
+def test_bench_finds_a_tuner_without_the_slow_step(tmp_path):
+    # One clock a slow step is the plain search, which the slow store leaves at 16 and 17
+    copy = tuner_with(tmp_path, "parameter int SLOW_STEP_CLOCKS = 8", "parameter int SLOW_STEP_CLOCKS = 1")
+    text = logic.simulate(logic.BENCH, tmp_path, "bench", sources=[copy], report=lambda line: None)
+    assert logic.parse_bench(text) > 0
+    assert "slow store: best reached after 0 clocks with the slow step, 0 without" in text
+
+
+def test_bench_finds_slow_step_after_three_falls(tmp_path):
+    copy = tuner_with(tmp_path, "localparam int REVERSALS = 4;", "localparam int REVERSALS = 3;")
+    text = logic.simulate(logic.BENCH, tmp_path, "bench", sources=[copy], report=lambda line: None)
+    assert logic.parse_bench(text) > 0
 
 
 def test_compile_error_fails(tmp_path):

@@ -43,6 +43,14 @@ def test_tuner_turns_at_both_ends():
     assert bottom.step(True)[0] == 1
 
 
+def test_tuner_counts_no_bank_end_turn_after_a_rise():
+    # Rises at the top: 31 turns to 30 with no fall, so the count stays clear
+    tuner = model.Tuner(8, code=30)
+    assert tuner.step(False) == (31, 1)
+    assert tuner.step(True) == (30, 1)
+    assert tuner.reversals == 0
+
+
 def test_tuner_slows_after_four_reversals_not_three():
     tuner = model.Tuner(8, code=16)
     tuner.step(False)

@@ -584,7 +584,7 @@ def plant(corner, lscale, dbm, load_ohm, store_f):
 
 
 class Tuner:
-    """The run mode of rtl/tuner.sv: one step a clock, a fall or a bank end reverses, slow after four reversals.
+    """The run mode of rtl/tuner.sv: one step a clock, a fall or a bank end reverses, slow after four falls in a row.
 
     step() returns the next code and the clocks until the step after it.
     """
@@ -596,26 +596,23 @@ class Tuner:
         self.up = True
         self.primed = False
         self.reversals = 0
-        self.slow = False
+
+    @property
+    def slow(self):
+        return self.reversals == REVERSALS_TO_SLOW
 
     def clocks(self):
         return self.slow_clocks if self.slow else 1
 
     def step(self, rose):
-        keep = (not self.primed) or rose
-        up = self.up if keep else not self.up
+        # Only a fall counts; a rise and a step with no decision clear the count
+        fall = self.primed and not rose
+        self.reversals = min(self.reversals + 1, REVERSALS_TO_SLOW) if fall else 0
+        up = self.up if not fall else not self.up
         if up and self.code == 31:
             up = False
         elif not up and self.code == 0:
             up = True
-        reversed_here = up != self.up
-        if self.primed and rose and not reversed_here:
-            self.reversals = 0
-            self.slow = False
-        elif self.primed and reversed_here:
-            self.reversals += 1
-            if self.reversals >= REVERSALS_TO_SLOW:
-                self.slow = True
         self.up = up
         self.code += 1 if up else -1
         self.primed = True

@@ -47,7 +47,7 @@ made from that GDS by `$PYTHON_EXE layout/png.py build/layout/tuning_bank.gds do
 | harvester | spice/harvester.spice | The analog top: the five leaves and the estimated wire loads of the undrawn ones (spice/wire_loads.spice) |
 | well_junction | spice/well_junction.spice | The kit's p-well to deep n-well junction as two level-1 diodes, which ngspice can run in a transient |
 | coil | spice/coil.spice | 80 nH times lscale with the series resistance of Q = 20 at 900 MHz, off the core |
-| tuner | rtl/tuner.sv, rtl/tuner_cosim.sv | Search logic, test mode and phases, every flop cleared by reset; the wrapper has one input and one output vector for d_cosim, with code_out in the output's top five bits |
+| tuner | rtl/tuner.sv, rtl/tuner_cosim.sv | Search logic with its slow step, test mode and phases, every flop cleared by reset; the wrapper has one input and one output vector for d_cosim, with code_out in the output's top five bits |
 
 ### Ports
 
@@ -73,20 +73,44 @@ made from that GDS by `$PYTHON_EXE layout/png.py build/layout/tuning_bank.gds do
 | clk falls | track_b falls and B holds. latch rises, and the comparator starts after its own inverter delay |
 | done rises | latch falls, the SR latch keeps dec, and track_a rises after the differentiator's own 40 to 70 ns delay, holding D at VREF |
 
+In the slow step (below) the cycle spans N clocks. A holds as the step's clock rises and stays held; track_b stays
+high through the falls of the first N - 1 clocks and falls only with the Nth, so B holds N - 0.5 periods after A.
+latch rises once, at that last fall, and track_a rises only when the comparator answers it.
+
 ### Tuner logic
 
 The tuner steps the code once a clock in run mode. A step that follows a run step keeps its direction if dec says
 the store rose, and reverses if it fell. The first run step after reset, load, freeze or step mode has no decision
-behind it, so it keeps the direction. A step that would pass 0 or 31 reverses instead, as a fall would. The slow step
-of review case P3 is not built yet; it will act through the tuner's step enable (`advance`), which is high on every
-clock today.
+behind it, so it keeps the direction. A step that would pass 0 or 31 reverses instead, as a fall would.
+
+When the store is too slow to answer in half a period, every step reads as a fall (review case P3), so the tuner
+slows down. It counts falls: a run step whose decision says the store fell. A rise clears the count, and so does a
+run step with no decision behind it. A turn at a bank end after a rise is not counted, so that the dither at a bank
+end stays at one step a clock. After four falls in a row the tuner takes the slow step: it steps only every
+SLOW_STEP_CLOCKS clocks (N) and holds B at the fall of the last of them, as the loop cycle above describes. A fall in
+the slow step reverses the direction and keeps the slow step; the first step that reads as a rise returns the tuner to
+one step a clock, and that step's own window is one clock again. Load, freeze, step mode and reset leave the slow
+step at the clock edge that takes them. The step enable `advance` is low on the clocks that the slow step skips.
+
+At -10 dBm the whole circuit's dither next to the best code reads as a fall both ways, so the loop takes the slow step
+there too. One run of the loop bench at tt with the coil at 0.8 times (`signoff sim signoff/trotank.toml loop --corner
+tt --at lscale=0.8`, schematic leaves, extracted bank) went 15 16 17 18 19 18 19 18 19 from code 14 and held 19 over
+cycles 10 to 12, and 23 22 21 20 19 18 17 18 17 from 22, holding 17. Both end one code off the best code 18, so
+loop_lock gives 1 code against its limit of 1, where the CI run at ffcf058 ended on the best code in the dither's
+phase at cycle 12. The held steps were 10.65 and 16.98 mV, as in the CI run.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| SLOW_STEP_CLOCKS | 8 | Clocks a slow step, 1 or more. The loop model sizes it; 1 gives the plain search |
 
 | Register | Reset | Meaning |
 |---|---|---|
 | code[4:0] | 16 | The bank code, also read back on code_out |
 | up | 1 | Direction of the next run step |
-| primed | 0 | The last clock was a run step, so dec judges it |
-| decided | 0 | The comparator has answered in this low phase. It is clocked by done and cleared while clk is high or reset is low |
+| primed | 0 | The last step was a run step and no other mode has come since, so dec judges it |
+| reversals[2:0] | 0 | Falls in a row, counted up to 4; at 4 the tuner takes the slow step. A rise or any mode but run clears it |
+| elapsed | 0 | Clocks since the slow step's last step, 0 to N - 1, ceil(log2 N) bits (one bit for N up to 2) |
+| decided | 0 | The comparator has answered in this low phase. It is clocked by done and cleared while clk is high, while the slow step holds B, or while reset is low |
 
 In reset, track_a is high and track_b and latch are low. After reset's release with the clock low, latch is high
 until the comparator answers.
@@ -94,22 +118,29 @@ until the comparator answers.
 You run the tuner's benches with `signoff sim signoff/trotank.toml rtl`, or alone with `python3 benches/rtl.py`.
 Both compile with `iverilog -g2012` and run with vvp. benches/tuner_tb.sv places the tuner in a model of the store
 (a level that peaks at a chosen best code, 10 mV a code, following the code 20 ns late), the hold pair and a
-comparator that needs a 3 mV rise to say "rose". It checks every clock against a reference model of the search and
-the modes, and checks these cases on their own:
+comparator that needs a 3 mV rise to say "rose". For the slow step's own cases the comparator gives scripted answers,
+and the slow store case settles the store with a time constant of 40 clocks (20 us) toward a level 100 mV a code,
+which holds 1.2 mV in half a period for a one-code step, as at -20 dBm. It reads N from the tuner, checks every clock
+against a reference model of the search, the slow step and the modes, and checks these cases on their own:
 
 | Case | What must happen |
 |---|---|
 | Climb | From 16 after reset and from loaded codes below and above the best, the code reaches the best within the distance plus two steps, moves one code a clock and then stays within one code of it |
 | Bank ends | With the best at 31 or 0 the code turns back at the end and never wraps; loaded at 31, the first run step goes to 30 |
 | Modes | Load follows code_in every clock, freeze holds the code, step counts up from 27 through 31 to 3, a run step after a step keeps the direction, and all 16 ordered pairs of modes (three clocks each) match the reference model |
-| Phases | track_b follows clk, latch rises as clk falls and falls when done rises, track_a rises with done and falls as clk rises, no two of them are high together, a done while clk is high changes nothing, and with no done latch stays high until clk rises |
+| Phases | Outside a slow window track_b follows clk, latch rises as clk falls and falls when done rises, and track_a rises with done and falls as clk rises; no two of them are high together, a done while clk is high changes nothing, and with no done latch stays high until clk rises |
+| Slow step | Three falls and a rise keep one step a clock; four falls in a row enter the slow step. Over each window track_a is low and track_b high until the fall of the Nth clock, B holds N - 0.5 periods after the step, latch rises once, and a done pulse inside the window changes nothing. A fall keeps the slow step and reverses; a rise returns to one step a clock, and four more falls enter it again |
+| Leaving the slow step | Load, freeze and step mode, each for one clock inside a window, and reset inside a window leave the slow step: that clock's low phase decides, and the next four run steps come one a clock, the fourth fall in a row entering the slow step again |
+| Slow store | From reset at 16 with the best at 13 and the store settled, the tuner reaches 13 within 200 clocks and stays within one code of it over the last 128 of 320 clocks. A second tuner with N = 1 beside it, on its own store, must never reach 13 and dithers between 16 and 17 |
 | Reset | In reset the code is 16, track_a is high, track_b and latch are low; after the release latch is high; no output is x or z after the first reset |
 
-benches/tuner_reset_tb.sv is the reset test. It starts three tuners from Icarus's unknown power-up state (clock low
-at the release, clock high at the release, and done pulsing in and after reset), applies reset after time zero, and
-samples every output bit each nanosecond from reset to the first clock edge, and for the high case on to the second.
-The bench prints `failures` and `unknown_outputs`. A compile error or warning, a missing tool, a simulation that
-stops early or a final line that it can't read fails the bench and prints neither figure.
+benches/tuner_reset_tb.sv is the reset test. It starts three tuners from Icarus's unknown power-up state (clock low at
+the release, clock high at the release, and done pulsing in and after reset), applies reset after time zero, and samples
+every output bit each nanosecond from reset to the first clock edge, and for the high case on to the second. The reset
+test needs no case of its own for the slow step: reversals sets the slow window, so a count left unreset shows as an
+unknown track_b and latch (tests/test_logic.py plants one), and elapsed is known from the first clock edge on. The bench
+prints `failures` and `unknown_outputs`. A compile error or warning, a missing tool, a simulation that stops early or a
+final line that it can't read fails the bench and prints neither figure.
 
 tests/faults/tuner_top_end.patch is the planted logic fault: the search no longer turns at the top of the bank, so
 code 31 steps to 0. logic_bench must catch it (38 failures).
@@ -196,12 +227,13 @@ them must change them away from clk's rise. The SDC stops the flow if a port tha
 | Figure | Limit | Result | Worst path |
 |---|---|---|---|
 | violations | 0 | 0 (routing 0, antenna 0, KLayout DRC 0) | |
-| setup_slack_ns | at least 0 | 9.00 ns at slow (9.73 ns at fast) | rst_n's release to decided's clear, recovery against done |
-| hold_slack_ns | at least 0 | 0.33 ns at fast (0.97 ns at slow) | clk's rise to latch |
+| setup_slack_ns | at least 0 | 8.91 ns at slow (9.70 ns at fast) | rst_n's release to decided's clear, recovery against done |
+| hold_slack_ns | at least 0 | 0.28 ns at fast (0.94 ns at slow) | elapsed[0] to itself, clk to clk |
 
-These figures come from `signoff sim signoff/trotank.toml flow` on rtl/tuner.sv at commit 0d0ab02, with flow/
-added, and the CI run at ffcf058 gave the same. The `signoff sim` run took 78 seconds of wall time and 1.6
-CPU-minutes; the block has 97 cells in 993 um2, 42% of its core.
+These figures come from `python3 flow/run.py` on rtl/tuner.sv with the slow step (N = 8). The run took 73 seconds of
+wall time and 1.5 CPU-minutes. Synthesis gives 127 cells in 1085 um2, and the placed block fills 1423 um2, 60% of its
+core. Before the slow step, at commit 0d0ab02 and in the CI run at ffcf058, the figures were 0 violations, 9.00 ns and
+0.33 ns (clk's rise to latch), with 993 um2 placed, 42% of the core.
 
 ## Layout
 
@@ -388,8 +420,8 @@ on one core a simulation.
 | differentiator | 11 seconds, and 4.9 minutes for the 30 samples at tt |
 | power | 10 seconds |
 | startup | 7 seconds |
-| rtl | 3 seconds (Icarus) |
-| flow | 78 seconds of wall time and 1.6 CPU-minutes (OpenROAD on two threads) |
+| rtl | 7 seconds (Icarus), with the slow step's cases |
+| flow | 73 seconds of wall time and 1.5 CPU-minutes (OpenROAD on two threads) |
 | tuning_bank.toml, rectifier.toml | 0.3 and 2.3 minutes for the spec checks (signoff's own report) |
 | pytest | 9.3 minutes in the CI run at ffcf058, nearly all of it the store test's three -20 dBm solves (the two tests share one) |
 

@@ -466,7 +466,7 @@ times.
 Reset on the flag written as a third event, `always_ff @(posedge done or posedge clk or negedge rst_n)`, stops
 Yosys's read_slang with "multiple asynchronous loads unsupported", and with it the flow's synthesis step (tried on a
 private copy of the RTL). A flop takes one asynchronous clear, so keep the RTL's single clear net,
-`clear = clk || !rst_n`, with `always_ff @(posedge done or posedge clear)`. The flow maps it to one
+`clear = clk || !rst_n` (the slow step has since added its hold to it), with `always_ff @(posedge done or posedge clear)`. The flow maps it to one
 sky130_fd_sc_hd__dfrtp_1 clocked by done, its RESET_B from one gate on clk and rst_n, and closes with it.
 
 ## Flow: the platform's DRC deck replaced the run-time copy
@@ -554,3 +554,45 @@ levels took 1.3, and 4.2 us of the whole circuit took 4.7. Both searches gave co
 code from the current search alone, starts the loaded code's steady state from the 0.9 V probe level (10 runs, the
 same 0.8982 V), and ends after two run clocks, the second of which climbs onto the best code on the comparator's
 decision. It takes 6.4 CPU-minutes.
+
+## Logic: bank-end turns counted as reversals slowed the dither at a bank end
+
+The slow step begins after four reversals in a row. A tuner that counted a turn at a bank end as a reversal failed
+the logic bench's climbs to 31 and to 0 (4060 failures): there every step is either a fall or a turn at the end, so
+the loop took the slow step while the store answered each clock. The tuner counts only falls, and a turn after a rise
+clears the count, so the dither at a bank end stays at one step a clock.
+
+## Logic: the window check read the reference model before its step
+
+The logic bench's first check of the slow window found B held 3250 ns after the step instead of 3750 ns, one clock
+short, at every window of the slow store case. The window's start was taken by its own `always @(posedge clk)`, which
+Icarus may run before the reference model's update on the same edge, so it saw the last clock of the old window and
+marked the next clock as the start. The reference model now takes the window's start itself when it steps.
+
+## Logic: the slow step needs a window long enough for the store
+
+With the logic bench's slow store (a time constant of 40 clocks, 100 mV a code, 1.2 mV in half a period for a
+one-code step), a tuner built with 2 clocks a slow step never reached the best code 13 from reset at 16 (129
+failures), because 1.5 periods hold only 3.7 mV of a settled one-code step and less once the dither has moved the store.
+With 3, 4, 8, 16, 24 and 32 clocks it reached 13 after 139, 69, 45, 77, 109 and 141 clocks and the bench passed;
+the plain search (1 clock) dithers between 16 and 17. The real store sets N through the loop model.
+
+## Slow step sized in the model
+
+The model's tuner follows rtl/tuner.sv: only a fall counts toward the four that start the slow step, and a rise or a
+step with no decision clears the count. The model bench ran the loop for slow steps of 4, 8, 16 and 32 clocks with
+the parameters of model/CORNER.toml (largest distance from the best code, every start; from best -+ 4 after 12
+cycles; from reset at -20 dBm into 10 Mohm after 600 clocks over three noise seeds):
+
+| Slow step | Coil x0.8, 40 cycles | Coil x1.2, 40 cycles | 12 cycles from best -+ 4 | From reset at -20 dBm |
+|---|---|---|---|---|
+| 4 clocks | 1, 1, 1 | 29, 31, 25 | 1, 1, 1 | 8, 12, 1 |
+| 8 clocks | 1, 1, 1 | 29, 31, 25 | 1, 1, 1 | 8, 12, 1 |
+| 16 clocks | 1, 14, 1 | 29, 31, 25 | 1, 1, 1 | 0 to 7, 11, 0 to 1 |
+| 32 clocks | 1, 18, 1 | 29, 31, 25 | 1, 1, 1 | 1, 12, 1 |
+
+Each cell gives tt, ss_cold and ff_hot. No length meets every case: 32 clocks brings tt from reset to 1 code but
+costs the far starts at ss_cold with the coil at 0.8 times, and ss_cold from reset stays 11 to 12 codes off at every
+length, since its store at code 16 answers too little for any window that the differentiator's time constant allows.
+The tuner keeps 8 clocks, which holds every case that met before. This is the second recorded attempt on
+loop_low_drive.
