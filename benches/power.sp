@@ -28,8 +28,10 @@ vreset reset 0 pwl(0 {vdd} 5n {vdd} 6n 0 100n 0 101n {vdd})
 * d_cosim maps the first node of each list to the top bit of its vector.
 * A list shorter than the vector shifts every bit without an error, so code_out
 * is listed too and left on digital nodes.
-aread [clock reset dec done 0] [clock_d reset_d dec_d done_d low_d] to_logic
-atuner [low_d low_d low_d low_d low_d low_d low_d done_d dec_d reset_d clock_d]
+* Freeze mode (10) keeps one decision a clock, the loop's highest rate: in run mode
+* the flat store reads as falls, and the slow step would decide every eighth clock.
+aread [clock reset dec done 0 vdd] [clock_d reset_d dec_d done_d low_d high_d] to_logic
+atuner [low_d low_d low_d low_d low_d high_d low_d done_d dec_d reset_d clock_d]
 + [code_out4_d code_out3_d code_out2_d code_out1_d code_out0_d latch_d track_b_d track_a_d b4_d b3_d b2_d b1_d b0_d]
 + tuner
 adrive [latch_d track_b_d track_a_d] [latch track_b track_a] from_logic

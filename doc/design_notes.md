@@ -596,3 +596,22 @@ costs the far starts at ss_cold with the coil at 0.8 times, and ss_cold from res
 length, since its store at code 16 answers too little for any window that the differentiator's time constant allows.
 The tuner keeps 8 clocks, which holds every case that met before. This is the second recorded attempt on
 loop_low_drive.
+
+## Slow step on transistors at -20 dBm
+
+One whole-circuit run outside CI confirmed the held step of the slow step: tt, -20 dBm into 10 Mohm, coil at 1.0
+times, loaded at code 7 with the circuit precharged to that code's steady state (0.2640 V), 24 clocks, schematic
+leaves with the extracted bank and the tuner with its 8-clock slow step (commit 549beb1, run by a scratch script
+around trotank/whole.py, 828 s of simulation). The codes were 8 7 8 7, then the slow step on 8 for eight clocks, 7 for
+eight clocks and 8 again. A fast step held 0.21 to 0.57 mV of B - A. Over the slow window from 7 to 8, B - A grew
+clock by clock to 3.61 mV at its end, about seven times a fast step but only 0.4 mV above the designed 3.23 mV
+offset, and the comparator read it as a fall; the window back to 7 held -1.05 mV. The store ended at 0.2669 V on code
+8. The model's best code at -20 dBm is 9, so this run neither confirms nor refutes the lock itself; loop_low_drive
+stays open.
+
+## Loop power bench lost its decisions to the slow step
+
+The CI run at ffd14ae failed loop_power: its measure of the tenth decision found nothing. The power bench holds the
+store flat, so every decision is a fall, and once the tuner had its slow step it decided only every eighth clock
+after the fourth. The bench now runs the tuner in freeze mode, where the phases still run and the comparator decides
+every clock, the loop's highest rate; it reads 1.736 uW at tt, as before the slow step.
