@@ -20,7 +20,7 @@ from trotank import model  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
 
-# Transistor points from the CI run at ffcf058 (schematic rectifier, extracted bank), typed in from
+# Transistor points from the CI runs at ffcf058 and ac3485d, which agree (schematic rectifier, extracted bank), typed in from
 # build/signoff/trotank/spec/values.csv of that run
 EFFICIENCY_POINTS = {"tt": 12.32, "ss_cold": 10.62, "ff_hot": 14.07}
 SENSITIVITY_POINT = 0.301
@@ -78,7 +78,7 @@ def efficiency(folder):
     right.grid(alpha=0.3)
     save(fig, folder / "efficiency.png",
          "Model (trotank/model.py, model/*.toml), best code at each point; dotted past 1.9 V, where the unmodelled "
-         "limiter holds the store. Circles: transistors, CI run at ffcf058.")
+         "limiter holds the store. Circles: transistors, CI run at ac3485d.")
 
 
 def load(folder):
@@ -99,7 +99,7 @@ def load(folder):
     axis.legend(fontsize=7)
     axis.axhline(1.9, color="0.5", linestyle=":", linewidth=1)
     save(fig, folder / "load.png", "Model, best code at each load; dotted past 1.9 V, where the unmodelled limiter "
-                                   "holds the store. Circle: transistors, CI run at ffcf058.")
+                                   "holds the store. Circle: transistors, CI run at ac3485d.")
 
 
 def lock_clocks(corner, answer, start, best, clocks=40):

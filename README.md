@@ -29,6 +29,7 @@ signoff/pending.
 |---|---|
 | `make harvest` | Netlists the leaves, draws the bank and the rectifier, builds the tuner for d_cosim and runs the whole harvester from reset at typical |
 | `make test` | The same build, then `signoff run` whole on every configuration in signoff/, with pytest and the drawn cells' configurations beside the harvester's; their logs are in build/test/ |
+| `python3 doc/plots.py PLOT` | Draws one of the datasheet's plots into doc/: efficiency, load and lock from the model, trace from a loop bench's log (`--log`), monitor from a run of the monitor's schematic |
 | `python3 flow/run.py` | Takes the tuner through the stock OpenROAD flow on sky130hd to a routed, DRC-checked layout in build/flow/ and prints its violations and worst slacks (the bench `flow`) |
 
 `make` alone only builds: the xschem leaves go to build/xschem/ (and their LVS netlists to build/xschem/lvs/), the
@@ -261,27 +262,30 @@ Both pictures are made by layout/png.py from the GDS files.
 
 ## Results
 
-Every figure below comes from one run of .ci/run in a clean clone with an empty HOME, at commit ffcf058 (`make test`,
+Every figure below comes from one run of .ci/run in a clean clone with an empty HOME, at commit ac3485d (`make test`,
 which runs `signoff run` on signoff/trotank.toml, signoff/tuning_bank.toml and signoff/rectifier.toml). In
 trotank.toml the bank is its extracted layout (capacitance only) and the rectifier and the loop blocks are
 schematics: the rectifier's schematic carries its wells, and its drawn cell is checked alone. "Mismatch" is 30
-fixed-seed samples. Rows that miss stand in signoff/pending with their reasons.
+fixed-seed samples. Rows that miss stand in signoff/pending with their reasons. The run before it, at ffd14ae, gave
+the same figures but failed loop_power, whose bench lost its decisions to the tuner's slow step (doc/design_notes.md,
+"Loop power bench lost its decisions to the slow step").
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Source |
 |---|---|---|---|---|---|---|
-| harvest_typical | at least 10% | 12.29% | | | not run | schematic rectifier, extracted bank |
-| harvest | at least 10% | 12.29% | 10.63% | 14.00% | not run | same |
+| harvest_typical | at least 10% | 12.28% | | | not run | schematic rectifier, extracted bank |
+| harvest | at least 10% | 12.28% | 10.67% | 14.00% | not run | same |
 | efficiency | at least 10% | 12.32% (code 8) | 10.62% (code 4) | 14.07% (code 14) | not run | same |
 | sensitivity | at least 0.5 V at tt | 0.301 V, pending | | | not run | same |
 | sensitivity_stretch | at least 1.0 V, stretch | 0.301 V | | | not run | same |
-| loop_lock | at most 1 code | 0 (lscale 0.8); no start at 1.2, pending | 0 (0.8); best code 0 at 1.2, pending | 2 (0.8 and 1.2), pending | not run | schematic, extracted bank |
-| loop_power | at most 2.0 uW at tt | 1.74 uW | | | not run | schematic |
+| loop_lock | at most 1 code | 1 and 1 (lscale 0.8, slow step at the dither); no start at 1.2, pending | 1 and 0 (0.8); best code 0 at 1.2, pending | 2 (0.8 and 1.2), pending | not run | schematic, extracted bank |
+| loop_power | at most 2.0 uW at tt | 1.736 uW (freeze mode, one decision a clock) | | | not run | schematic |
 | monitor_trip | 0.74 to 0.86 V | 0.790 to 0.810 V | 0.790 to 0.810 V | 0.790 to 0.810 V | the ranges are 30 samples | schematic |
 | monitor_hysteresis | 0.08 to 0.16 V | 0.115 to 0.130 V | 0.106 to 0.121 V | 0.129 to 0.144 V | the ranges are 30 samples | schematic |
 | monitor_startup | at least 20 nA | 49.4 nA | 41.3 nA | 62.8 nA | not run | schematic |
-| loop_model, model_agreement | at most 2 codes, 10% | not built (pending) | | | | model |
+| loop_model | at most 2 codes | 29, pending | 31, pending | 25, pending | | model |
+| model_agreement | at most 10% | 2.07% | 3.70% | 0.62% | | model against schematic rectifier, extracted bank |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | | RTL in Icarus |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 9.00 ns, 0.33 ns over the flow's slow and fast corners | | | | routed layout, OpenRCX parasitics, slow and fast Liberty |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | 0 violations, 8.91 ns, 0.28 ns over the flow's slow and fast corners | | | | routed layout, OpenRCX parasitics, slow and fast Liberty |
 
 The project's own rows sit beside these, from the same run.
 
@@ -290,6 +294,8 @@ The project's own rows sit beside these, from the same run.
 | bank_range | best code 4 to 27, lscale 1.2 and 0.8 | 2 and 18, pending | 0 and 12, pending | 5 and 25 | | schematic rectifier, extracted bank |
 | bank_range_nominal | best code 4 to 27 | 8 | 4 | 14 | | same |
 | held_step | at least 6 mV | 10.65 and 16.98 mV (0.8); none at 1.2 | 14.44 and 11.74 mV (0.8); none at 1.2 | 15.48, 12.06 (0.8), 25.28, 18.50 mV (1.2) | not run | schematic, extracted bank |
+| loop_low_drive | at most 2 codes | 8, pending | 12, pending | 1 | | model |
+| test_mode_reads, test_mode_lock | 0; at most 1 code | 0 of 7; 0 | | | not run | schematic, extracted bank, tuner RTL |
 | steady_state_drift | at most 10 mV | 0.033 mV | 0.105 mV | 0.054 mV | | same |
 | strongarm_offset | 1 to 5 mV at tt | | | | 1.37 to 4.71 mV | schematic |
 | strongarm_offset_corners | 1 to 5 mV | 3.23 mV | 2.60 mV | 3.33 mV | | schematic |
@@ -423,19 +429,19 @@ on one core a simulation.
 | rtl | 7 seconds (Icarus), with the slow step's cases |
 | flow | 73 seconds of wall time and 1.5 CPU-minutes (OpenROAD on two threads) |
 | tuning_bank.toml, rectifier.toml | 0.3 and 2.3 minutes for the spec checks (signoff's own report) |
-| pytest | 9.3 minutes in the CI run at ffcf058, nearly all of it the store test's three -20 dBm solves (the two tests share one) |
+| model | 3.4 minutes at tt: the block runs, one steady state from two starts, and the model's loop runs |
+| pytest | 12.8 minutes in the CI run at ac3485d, nearly all of it the store test's three -20 dBm solves (the two tests share one) |
 
-The CI run above, at commit ffcf058, took 29 minutes 9 seconds on eight cores and 213.9 CPU-minutes (`time
-.ci/run`, user time), and a second one at commit 38f0004, which adds the model's first cut and its tests, gave the same
-figures in 29 minutes 9 seconds and 213.4 CPU-minutes: at the plan's 30 minutes and over its 190 CPU-minutes;
-signoff/pending lists it. The loop bench's six runs and the harvest bench's three
-take about 105 and 41 CPU-minutes of it, against the plan's 105 for all whole-circuit runs; the searches and
-steady states take about 35 of their 30 and the mismatch runs about 18 of their 15.
+The CI run at ac3485d took 38 minutes 16 seconds on eight cores and 273.5 CPU-minutes (`time .ci/run`, user time),
+and the one at ffd14ae 37 minutes 50 seconds and 267.9 CPU-minutes, against 29 minutes 9 seconds and about 214 CPU-minutes at ffcf058 and 38f0004, before the model bench, the test-mode
+bench and the slow step. That is over the plan's 30 minutes and 190 CPU-minutes, and signoff/pending lists it. With
+more work than cores the benches stretch: the loop bench spanned 34 minutes of wall time and the sensitivity bench
+24, against about 14 and 11 when each ran alone.
 
 ## Documents
 
 doc/design_review.rst keeps the review's failing cases and what covers them, and doc/design_notes.md the design
-failures met on the way. The design draws on two references: N. Shahshahan, "Resonant Circuit Topology for Radio
+failures met on the way. doc/datasheet.md is the user's datasheet, with its plots made by doc/plots.py. The design draws on two references: N. Shahshahan, "Resonant Circuit Topology for Radio
 Frequency Energy Harvesting" (sections 1.1, 2.3 and 3.3 on the Villard doubler, diode charge balance and the pi-match),
 and M. Stoopman, W. A. Serdijn and K. Philips, "A Robust and Large Range Optimally Mismatched RF Energy Harvester with
 Resonance Control Loop" (section IV.B on the slope-seeking loop and the capacitor-bank switches).
