@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from .rfpath import FREQUENCY, INNER_NODES, SHARES
 
 ROOT = Path(__file__).resolve().parent.parent
-FREQUENCY = 900e6
 
 # Rectifier drive of the fit: the point of rectifier_store
 DRIVE_VOLTS = 0.75
@@ -122,9 +122,7 @@ def drive_deck(header, netlist, amplitude_v=DRIVE_VOLTS, load_ohm=DRIVE_LOAD_OHM
 
     def copy(name, start):
         ic = " ".join([f"v(store_{name})={start}"]
-                      + [f"v(x{name}.{node})={share * start:.4f}" for node, share in
-                         (("pump1", 1 / 8), ("stage1", 1 / 4), ("pump2", 3 / 8), ("stage2", 1 / 2),
-                          ("pump3", 5 / 8), ("stage3", 3 / 4), ("pump4", 7 / 8))])
+                      + [f"v(x{name}.{node})={share * start:.4f}" for node, share in zip(INNER_NODES, SHARES)])
         return f"""vrf_{name} rf_{name} 0 dc 0 sin(0 {amplitude_v} {FREQUENCY:.6g})
 x{name} rf_{name} store_{name} 0 rectifier
 cstore_{name} store_{name} 0 2p
@@ -271,13 +269,7 @@ echo "held_noise_v = $&held_noise"
 
 def device_line(netlist_text, name, nodes):
     """A transistor of the netlist under a new name and nodes, its model and sizes kept."""
-    lines = []
-    for raw in netlist_text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in ngspice.cards(netlist_text):
         words = line.split()
         if words and words[0].upper() == name.upper():
             return " ".join([f"x{name.lower()}_copy", *nodes, *words[5:]])

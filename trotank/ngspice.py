@@ -12,6 +12,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+def cards(netlist_text):
+    """Lines of a netlist with every continuation line (+) joined to the card before it."""
+    lines = []
+    for raw in netlist_text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
 def parse_figures(text, expected):
     """Return the last value printed for each expected name; every one must be there."""
     found = {}

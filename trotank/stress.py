@@ -14,12 +14,7 @@ def transistors(netlist_text, cell, instance, ports):
     ports maps the cell's port names to the nodes of the instance; every other
     net becomes the instance's inner node, as ngspice names it.
     """
-    lines = []
-    for raw in netlist_text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    lines = ngspice.cards(netlist_text)
 
     inside = False
     cell_ports = None
