@@ -207,3 +207,8 @@ to B8) and of the plan's second edition (P1 to P6) follow the first review's cas
      - Each diode is two slices, each between tap strips along its long side, and the resistance (159 ohm) is in the
        schematic. At 452 ohm the -20 dBm current fell to 15 nA against 42.5 nA at 1 ohm.
      - The efficiency and sensitivity benches simulate it.
+   * - L1
+     - The drawn rectifier's wiring and wells put the best code on the bank's end.
+     - serious
+     - None yet; rf needs less fixed capacitance.
+     - Open: pending rectifier_layout; efficiency and harvest hold on the schematic only.

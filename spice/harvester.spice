@@ -7,7 +7,7 @@ xdifferentiator vstore vref track_a track_b held_a held_b vdd vss differentiator
 xstrongarm held_b held_a latch dec done vdd vss strongarm
 xmonitor vstore vref ready vdd vss monitor
 
-* Wire loads of undrawn leaves; the bank's extracted netlist carries its own
+* Wire loads of the leaves simulated as schematics; an extracted netlist carries its own
 xrectifier_wires rfrec vstore vss rectifier_wires
 xdifferentiator_wires vstore vref held_a held_b vss differentiator_wires
 xstrongarm_wires dec done vss strongarm_wires

@@ -1,6 +1,7 @@
 * Estimated wire loads
-* One subcircuit a leaf, on the leaf's own ports, until the leaf is drawn and
-* its extracted netlist carries its own wiring.
+* One subcircuit a leaf, on the leaf's own ports, for a leaf simulated as its
+* schematic. A drawn leaf's extracted netlist carries its own wiring, so leave
+* its estimate out with it.
 
 * RF feed and output strap
 .subckt rectifier_wires rf vstore vss

@@ -45,7 +45,7 @@ made from that GDS by `$PYTHON_EXE layout/png.py build/layout/tuning_bank.gds do
 | differentiator | xschem/differentiator.sch | 1.4 pF from VSTORE to D, 7.3 Mohm of res_xhigh_po from D to VREF, D reset to VREF while A tracks, 200 fF hold capacitors behind equal transmission gates with half-size dummies |
 | strongarm | xschem/strongarm.sch | StrongARM with an NMOS input pair, NAND SR latch, done gate and output inverters, and an inverter delay before evaluation |
 | monitor | xschem/monitor.sch | Weak-inversion hysteretic comparator on VSTORE against VREF, beta-multiplier reference with start-up, and a good signal that holds READY low and the hysteresis off until the bias is up and VREF has been up for 0.47 to 0.72 ms |
-| harvester | spice/harvester.spice | The analog top: the five leaves and the estimated wire loads of the undrawn ones (spice/wire_loads.spice) |
+| harvester | spice/harvester.spice | The analog top: the five leaves and the estimated wire loads of the leaves simulated as schematics (spice/wire_loads.spice). rectifier_wires goes with the rectifier's schematic; leave it out when you simulate the drawn rectifier's extracted netlist, which carries its own wiring |
 | well_junction | spice/well_junction.spice | The kit's p-well to deep n-well junction as two level-1 diodes, which ngspice can run in a transient |
 | coil | spice/coil.spice | 80 nH times lscale with the series resistance of Q = 20 at 900 MHz, off the core |
 | tuner | rtl/tuner.sv, rtl/tuner_cosim.sv | Search logic with its slow step, test mode and phases, every flop cleared by reset; the wrapper has one input and one output vector for d_cosim, with code_out in the output's top five bits |
@@ -254,7 +254,13 @@ script's comment table counts 0.21 ohm of feed and return. signoff/rectifier.tom
 netlist from `make lvs` (every body on its anode, the schematic's well junctions and resistors left out), with row
 rectifier_store on the extracted cell and a planted loss of one column's deep n-well that LVS must catch. The
 harvester's benches still simulate the rectifier's schematic, because Magic's extraction keeps only about a quarter
-of each well junction and none of its lateral resistance (signoff/pending).
+of each well junction and none of its lateral resistance (signoff/pending). The efficiency and harvest rows are
+therefore met on the schematic only. The drawn cell's wiring and wells put the best code at -10 dBm on the bank's end,
+code 0, at tt and ss_cold, where the efficiency at ss_cold is 9.80%, below 10% (one run of the efficiency bench
+outside CI on Magic's netlist with the wells added, doc/design_notes.md, "Extracted rectifier with its wells moved the
+best code to the bank's end"). From reset at typical the loop does not reach that code: next to its reset code 16 a
+one-code step moves the store less than the comparator's offset toward fell, every step reads as a fall, and the loop
+stays there, so the whole circuit fails to harvest on the drawn cell.
 
 ![Rectifier layout](doc/rectifier_layout.png)
 
@@ -272,11 +278,11 @@ the same figures but failed loop_power, whose bench lost its decisions to the tu
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Source |
 |---|---|---|---|---|---|---|
-| harvest_typical | at least 10% | 12.28% | | | not run | schematic rectifier, extracted bank |
-| harvest | at least 10% | 12.28% | 10.67% | 14.00% | not run | same |
-| efficiency | at least 10% | 12.32% (code 8) | 10.62% (code 4) | 14.07% (code 14) | not run | same |
-| sensitivity | at least 0.5 V at tt | 0.301 V, pending | | | not run | same |
-| sensitivity_stretch | at least 1.0 V, stretch | 0.301 V | | | not run | same |
+| harvest_typical | at least 10% | 12.28% | | | not run | schematic rectifier, extracted bank; open on the drawn rectifier |
+| harvest | at least 10% | 12.28% | 10.67% | 14.00% | not run | same; open on the drawn rectifier |
+| efficiency | at least 10% | 12.32% (code 8) | 10.62% (code 4) | 14.07% (code 14) | not run | same; open on the drawn rectifier, 9.80% at code 0 at ss_cold |
+| sensitivity | at least 0.5 V at tt | 0.301 V, pending | | | not run | schematic rectifier, extracted bank |
+| sensitivity_stretch | at least 1.0 V, stretch | 0.301 V | | | not run | schematic rectifier, extracted bank |
 | loop_lock | at most 1 code | 1 and 1 (lscale 0.8, slow step at the dither); no start at 1.2, pending | 1 and 0 (0.8); best code 0 at 1.2, pending | 2 (0.8 and 1.2), pending | not run | schematic, extracted bank |
 | loop_power | at most 2.0 uW at tt | 1.736 uW (freeze mode, one decision a clock) | | | not run | schematic |
 | monitor_trip | 0.74 to 0.86 V | 0.790 to 0.810 V | 0.790 to 0.810 V | 0.790 to 0.810 V | the ranges are 30 samples | schematic |

@@ -76,8 +76,8 @@ marked open and stand in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Source |
 |---|---|---|---|---|---|---|
-| Efficiency at -10 dBm into 100 kohm (efficiency) | at least 10% | 12.32% | 10.62% | 14.07% | not run | schematic |
-| Harvest, whole circuit from reset (harvest) | at least 10% | 12.28% | 10.67% | 14.00% | not run | schematic |
+| Efficiency at -10 dBm into 100 kohm (efficiency) | at least 10% | 12.32% | 10.62% | 14.07% | not run | rectifier schematic only; open on the drawn rectifier |
+| Harvest, whole circuit from reset (harvest) | at least 10% | 12.28% | 10.67% | 14.00% | not run | rectifier schematic only; open on the drawn rectifier |
 | DC output at -20 dBm into 10 Mohm (sensitivity) | at least 0.5 V at tt | 0.301 V, open | | | not run | schematic |
 | Loop from best -+ 4, 12 cycles (loop_lock), coil x0.8 | at most 1 code | 1 | 1 | 2, open | not run | schematic |
 | Loop from best -+ 4, 12 cycles (loop_lock), coil x1.2 | at most 1 code | no start in the bank, open | best code on the bank's end, open | 2, open | not run | schematic |
@@ -133,8 +133,15 @@ The bank (left) and the rectifier (right) are drawn by Magic scripts, clean in D
 
 ## Open items
 
-This release does not meet every row. The limiter lets the store reach 2.25 to 2.48 V at 0 dBm with the load open,
-past the 1.9 V limit, so you must keep the input below about -5 dBm at light loads. The loop does not lock from codes
-far from resonance (loop_model), nor from reset at -20 dBm into 10 Mohm (loop_low_drive), and the bank's range does
-not reach the coil at 1.2 times at tt and ss_cold. The output at -20 dBm into 10 Mohm is 0.301 V against 0.5 V.
+This release does not meet every row. The efficiency and harvest figures hold on the rectifier's schematic only.
+The drawn rectifier's wiring and wells put the best code at -10 dBm on the bank's end, code 0, at tt and ss_cold, and
+there the efficiency at ss_cold falls to 9.80%, below 10% (one run of the efficiency bench outside CI on Magic's
+netlist of the rectifier with its wells added). From reset at typical the loop does not reach that code: next to its
+reset code 16 a one-code step moves the store less than the comparator's offset toward fell, so every step reads as a
+fall and the loop stays there. The whole circuit therefore fails to harvest on the drawn cell.
+
+The limiter lets the store reach 2.25 to 2.48 V at 0 dBm with the load open, past the 1.9 V limit, so you must keep
+the input below about -5 dBm at light loads. The loop does not lock from codes far from resonance (loop_model), nor
+from reset at -20 dBm into 10 Mohm (loop_low_drive), and the bank's range does not reach the coil at 1.2 times at tt
+and ss_cold. The output at -20 dBm into 10 Mohm is 0.301 V against 0.5 V.
 signoff/pending holds each open item with its best figure and its reason.
