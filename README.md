@@ -274,7 +274,8 @@ trotank.toml the bank is its extracted layout (capacitance only) and the rectifi
 schematics: the rectifier's schematic carries its wells, and its drawn cell is checked alone. "Mismatch" is 30
 fixed-seed samples. Rows that miss stand in signoff/pending with their reasons. The run before it, at ffd14ae, gave
 the same figures but failed loop_power, whose bench lost its decisions to the tuner's slow step (doc/design_notes.md,
-"Loop power bench lost its decisions to the slow step").
+"Loop power bench lost its decisions to the slow step"). The run at 3edbbc4 gave the same figure for every row
+that signoff reports, which is each row's worst corner or sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch | Source |
 |---|---|---|---|---|---|---|
@@ -443,6 +444,12 @@ and the one at ffd14ae 37 minutes 50 seconds and 267.9 CPU-minutes, against 29 m
 bench and the slow step. That is over the plan's 30 minutes and 190 CPU-minutes, and signoff/pending lists it. With
 more work than cores the benches stretch: the loop bench spanned 34 minutes of wall time and the sensitivity bench
 24, against about 14 and 11 when each ran alone.
+
+The benches now take 1.5 to 1.7 times longer than when the table above was taken: alone at tt, harvest took 26.2
+minutes, power 15.6 seconds and startup 8.4 seconds. The CI run at ec42662 timed out the harvest bench at every
+corner after its 40 minutes, so signoff/trotank.toml doubles every time-out (patience = 2). The CI run at 3edbbc4
+then took 68 minutes 12 seconds and 484.9 CPU-minutes, with pytest 20.1 minutes, and ended SIGNOFF OPEN with every
+failure pending.
 
 ## Documents
 
