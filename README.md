@@ -446,10 +446,10 @@ more work than cores the benches stretch: the loop bench spanned 34 minutes of w
 24, against about 14 and 11 when each ran alone.
 
 The benches now take 1.5 to 1.7 times longer than when the table above was taken: alone at tt, harvest took 26.2
-minutes, power 15.6 seconds and startup 8.4 seconds. The CI run at ec42662 timed out the harvest bench at every
-corner after its 40 minutes, so signoff/trotank.toml doubles every time-out (patience = 2). The CI run at 3edbbc4
-then took 68 minutes 12 seconds and 484.9 CPU-minutes, with pytest 20.1 minutes, and ended SIGNOFF OPEN with every
-failure pending.
+minutes, power 15.6 seconds and startup 8.4 seconds. The CI run at ec42662 timed out the harvest bench at every corner
+after its 40 minutes and the sensitivity bench after its 30, so signoff/trotank.toml doubles every time-out
+(patience = 2). The CI run at 3edbbc4 then took 68 minutes 12 seconds and 484.9 CPU-minutes, with pytest 20.1
+minutes, and ended SIGNOFF OPEN with every failure pending.
 
 ## Documents
 

@@ -96,8 +96,8 @@ marked open and stand in signoff/pending with their reasons.
 | Rectifier store at 0.75 V into 100 kohm (rectifier_store) | at least 1.0 V | 1.151 V | 1.022 V | 1.298 V | not run | extracted rectifier |
 
 Every figure in this table comes from one run of .ci/run in a clean clone at commit ac3485d, the model rows and the
-test-mode rows included; the run at 3edbbc4 gave the same worst figure for every row. The README's Results section lists every
-row of the project with the same sources.
+test-mode rows included; the run at 3edbbc4 gave the same worst figure for every row. The README's Results section
+lists every row of the project with the same sources.
 
 ## Curves
 
